@@ -1,0 +1,33 @@
+*-------------------------------------------------------------------------------
+* az_switch.sp -- auto-zero capacitors and gate-to-drain switches
+*-------------------------------------------------------------------------------
+* At vocm a gate of regular devices does not conduct at slow_cold, so the
+* PMOS half is LVT and carries the on-resistance. Its well sits at vdda rather
+* than at the signal, because in power-down the drains are pulled to vssa and a
+* well at the drain would forward-bias and discharge the stored gate.
+
+.subckt az_switch vdda vssa az inp inn gp gn dp dn
+
+*-------------------------------------------------------------------------------
+* Storage capacitors, bottom plate to the driving side
+*-------------------------------------------------------------------------------
+xcp   gp    inp   sky130_fd_pr__cap_mim_m3_1  w=31.5 l=31.5  $ 2 pF, kT/C and at least 8 x the stage input
+xcn   gn    inn   sky130_fd_pr__cap_mim_m3_1  w=31.5 l=31.5  $ matched to xcp
+cbp   inp   vssa  200f                                      $ estimate: bottom plate, 10% of C_az
+cbn   inn   vssa  200f                                      $ estimate: bottom plate, 10% of C_az
+
+*-------------------------------------------------------------------------------
+* Gate-to-own-drain transmission gates
+*-------------------------------------------------------------------------------
+xsp   gp    azb   dp    vdda  sky130_fd_pr__pfet_01v8_lvt w=1   l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 16 kohm at slow_cold, tau 32 ns on 2 pF
+xsn   gn    azb   dn    vdda  sky130_fd_pr__pfet_01v8_lvt w=1   l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xsp
+xnp   gp    az    dp    vssa  sky130_fd_pr__nfet_01v8     w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about the PMOS channel charge
+xnn   gn    az    dn    vssa  sky130_fd_pr__nfet_01v8     w=0.5 l=0.35 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matched to xnp
+
+*-------------------------------------------------------------------------------
+* Local driver
+*-------------------------------------------------------------------------------
+xin   azb   az    vssa  vssa  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+xip   azb   az    vdda  vdda  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
+
+.ends az_switch

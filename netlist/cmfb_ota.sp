@@ -1,0 +1,34 @@
+*-------------------------------------------------------------------------------
+* cmfb_ota.sp -- five-transistor CMFB amplifier, diode loads
+*-------------------------------------------------------------------------------
+* Both PMOS are diode-connected, so the pair steers its whole tail. With a
+* mirror load the sense-side drain would force equal currents and the loop
+* could not pull the loads below half their CMFB current. vcmfb is the
+* vocm-side diode and sets the CMFB part of both stage loads, so a high output
+* common mode lowers that current and the loop is negative. vcmfb is a low
+* impedance node, so the stage output is the loop's only slow pole.
+
+.subckt cmfb_ota vdda vssa pd cm vocm vbn vcmfb
+
+*-------------------------------------------------------------------------------
+* Sense pair and tail
+*-------------------------------------------------------------------------------
+xms   dsen  cm    tail  vssa  sky130_fd_pr__nfet_01v8  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ near weak inversion, low Vgs for headroom at 0.97 V
+xmr   vcmfb vocm  tail  vssa  sky130_fd_pr__nfet_01v8  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ matched to xms
+xmt   tail  vbn   vssa  vssa  sky130_fd_pr__nfet_01v8  w=8  l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two UN, 10 uA
+
+*-------------------------------------------------------------------------------
+* Diode loads
+*-------------------------------------------------------------------------------
+xds   dsen  dsen  vdda  vdda  sky130_fd_pr__pfet_01v8  w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58    $ matched to xdr
+xdr   vcmfb vcmfb vdda  vdda  sky130_fd_pr__pfet_01v8  w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58    $ wide for low Vsg, keeps xmr saturated at slow_cold
+
+*-------------------------------------------------------------------------------
+* Power-down
+*-------------------------------------------------------------------------------
+* vcmfb is pulled to vdda so the CMFB part of the loads is cut with the tail.
+xin   pdb   pd    vssa  vssa  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+xip   pdb   pd    vdda  vdda  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
+xpu   vcmfb pdb   vdda  vdda  sky130_fd_pr__pfet_01v8  w=1    l=0.5  ad=0.29 as=0.29 pd=2.58 ps=2.58     $ small, off in the active state
+
+.ends cmfb_ota

@@ -1,0 +1,157 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# vga_stage.py -- types out the gain stage netlist
+# ------------------------------------------------------------------------------
+"""Writes netlist/vga_stage.sp. The R_cm strings are 34 unit resistors a side,
+so the stage is typed out from the tables below rather than by hand."""
+
+from pathlib import Path
+
+# ------------------------------------------------------------------------------
+# Design values
+# ------------------------------------------------------------------------------
+
+UNIT_RES = "w=2.85 l=2.3"          # R_U, about 405 ohm
+SOURCE_UNITS = 8                   # R_S
+TAPS = [(13, "00"), (18.5, "01"), (26.5, "10"), (38.5, "11")]   # units from the output to each tap
+SWITCH_W_AT_FIRST_TAP = 100.0      # um, LVT PMOS, L = 0.35
+
+PAIR_FINGERS = 4                   # W=7 L=1 each, as the bias M1
+TAIL_UNITS = 8                     # UN, W=4 L=2 at 5 uA
+FIXED_UNITS = 6                    # UP, W=4 L=2 at 5 uA
+CMFB_UNITS = 2                     # W=10 L=1, each a copy of the OTA diode
+
+
+def mos(name, drain, gate, source, body, model, w, l, reason):
+    area, perimeter = round(0.29 * w, 4), round(2 * (w + 0.29), 4)
+    geometry = f"w={w:g} l={l:g} ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"
+    line = f"{name:<9} {drain:<6} {gate:<6} {source:<6} {body:<5} sky130_fd_pr__{model:<15} {geometry}"
+    return f"{line:<104} $ {reason}" if reason else line
+
+
+def resistor(name, plus, minus, reason=""):
+    line = f"{name:<9} {plus:<6} {minus:<6} vssa  sky130_fd_pr__res_high_po {UNIT_RES}"
+    return f"{line:<104} $ {reason}" if reason else line
+
+
+def rule(title):
+    return ["", "*" + "-" * 79, f"* {title}", "*" + "-" * 79]
+
+
+def chain(prefix, start, stops, reason):
+    """Unit resistors in series from start, a named node at each stop (in units).
+
+    A stop at a half unit ends in two R_U in parallel. Returns the lines."""
+    lines, node, done, count = [], start, 0.0, 0
+    for units, name in stops:
+        while done + 1 <= units:
+            count += 1
+            done += 1
+            nxt = name if done == units else f"{prefix}{count}"
+            lines.append(resistor(f"x{prefix}{count}", node, nxt, reason if count == 1 else ""))
+            node = nxt
+        if done < units:
+            count += 1
+            done += 0.5
+            for half in "ab":
+                lines.append(resistor(f"x{prefix}{count}{half}", node, name, "half unit" if half == "a" else ""))
+            node = name
+    return lines
+
+
+def string(side, output):
+    """One side's R_cm string, a tap at each code's count of units."""
+    return chain(f"r{side}", output, [(units, f"t{side}{code}") for units, code in TAPS], "R_U")
+
+
+def netlist():
+    out = [
+        "*" + "-" * 79,
+        "* vga_stage.sp -- degenerated pair, R_cm load, gain taps",
+        "*" + "-" * 79,
+        "* Typed out by netlist/vga_stage.py; edit the script, not this file.",
+        "*",
+        "* Gain is G_m R_cm with G_m = gm/(1 + gm R_S/2). gm comes from the constant-gm",
+        "* bias through a device of the same L and current density, so the gain is a",
+        "* ratio of R_U units. outp is the drain of the gn device, so the stage does not",
+        "* invert. The tap counts and R_S include the r_o loading of about 500 units,",
+        "* so every code is centred at typical.",
+        "*",
+        "* The pair is LVT because its 1/f noise at 100 kHz is a third of the regular",
+        "* device's at the same area, and it leaves the tails more headroom. Its branch",
+        "* is still cut in power-down by the regular tails and loads.",
+        "",
+        ".subckt vga_stage vdda vssa pd g1 g0 vbn vbp vcmfb gp gn outp outn cm",
+    ]
+
+    out += rule("Input pair and split tails")
+    for finger in range(1, PAIR_FINGERS + 1):
+        reason = "bias M1 device, W and L, gm 0.6 mS at 40 uA" if finger == 1 else ""
+        out.append(mos(f"xmp{finger}", "outn", "gp", "sp", "vssa", "nfet_01v8_lvt", 7, 1, reason))
+    for finger in range(1, PAIR_FINGERS + 1):
+        out.append(mos(f"xmn{finger}", "outp", "gn", "sn", "vssa", "nfet_01v8_lvt", 7, 1, "matched to xmp" if finger == 1 else ""))
+    for unit in range(1, TAIL_UNITS + 1):
+        out.append(mos(f"xtp{unit}", "sp", "vbn", "vssa", "vssa", "nfet_01v8", 4, 2, "UN, 40 uA in eight" if unit == 1 else ""))
+    for unit in range(1, TAIL_UNITS + 1):
+        out.append(mos(f"xtn{unit}", "sn", "vbn", "vssa", "vssa", "nfet_01v8", 4, 2, "matched to xtp" if unit == 1 else ""))
+    out += chain("rs", "sp", [(SOURCE_UNITS, "sn")], f"R_S, {SOURCE_UNITS:g} R_U, sets G_m with the tap counts")
+
+    out += rule("Loads: fixed part and CMFB part")
+    for side, node in (("p", "outn"), ("n", "outp")):
+        for unit in range(1, FIXED_UNITS + 1):
+            reason = f"UP, {FIXED_UNITS} of them balance the tail with the OTA centred" if unit == 1 and side == "p" else ""
+            out.append(mos(f"xlf{side}{unit}", node, "vbp", "vdda", "vdda", "pfet_01v8", 4, 2, reason))
+        for unit in range(1, CMFB_UNITS + 1):
+            reason = "OTA diode size, twice its current, 10 uA" if unit == 1 and side == "p" else ""
+            out.append(mos(f"xlc{side}{unit}", node, "vcmfb", "vdda", "vdda", "pfet_01v8", 10, 1, reason))
+
+    out += rule("CM loop load")
+    out.append("* Stage one drives only C2 in series with stage two's input when amplifying,")
+    out.append("* and the CM crossover there would come too near the vcmfb pole.")
+    for side, node in (("p", "outp"), ("n", "outn")):
+        line = f"xcl{side}      {node:<6} vssa   sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3"
+        out.append(f"{line:<104} $ 0.6 pF, CM crossover near 10 MHz at the lightest load" if side == "p" else line)
+
+    out.append("* The sense node sees R_cm/2 and the tap switches, and that pole falls with")
+    out.append("* the code. A capacitor across each string cancels it and loads only the")
+    out.append("* differential mode. Bottom plates sit on the outputs.")
+    for side, node in (("p", "outp"), ("n", "outn")):
+        line = f"xcf{side}      cm     {node:<6} sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8"
+        out.append(f"{line:<104} $ 0.5 pF, about twice the switch capacitance on cm" if side == "p" else line)
+
+    out += rule("R_cm strings")
+    out += string("p", "outp")
+    out += string("n", "outn")
+
+    out += rule("Tap switches to the centre node")
+    out.append("* One LVT PMOS a side a code, W inversely proportional to the tap's units, so")
+    out.append("* R_on/R_cm is the same at every code and cancels in the steps. Wells sit at")
+    out.append("* vdda so no junction can forward-bias in power-down.")
+    for units, code in TAPS:
+        width = round(SWITCH_W_AT_FIRST_TAP * TAPS[0][0] / units, 2)
+        reason = "R_on under 3% of R_cm at slow_cold" if code == "00" else f"W x {TAPS[0][0]}/{units:g}"
+        for side in "pn":
+            out.append(mos(f"xs{side}{code}", f"t{side}{code}", f"sel{code}", "cm", "vdda", "pfet_01v8_lvt", width, 0.35, reason))
+
+    out += rule("Code decoder")
+    for name, node, source in (("g1", "g1b", "g1"), ("g0", "g0b", "g0")):
+        out.append(mos(f"xi{name}n", node, source, "vssa", "vssa", "nfet_01v8", 0.42, 0.15, "minimum inverter"))
+        out.append(mos(f"xi{name}p", node, source, "vdda", "vdda", "pfet_01v8", 0.84, 0.15, "minimum inverter"))
+    for code in ("00", "01", "10", "11"):
+        first = "g1" if code[0] == "1" else "g1b"
+        second = "g0" if code[1] == "1" else "g0b"
+        out.append(mos(f"xd{code}a", f"sel{code}", first, "vdda", "vdda", "pfet_01v8", 0.84, 0.15, "NAND2, low selects"))
+        out.append(mos(f"xd{code}b", f"sel{code}", second, "vdda", "vdda", "pfet_01v8", 0.84, 0.15, ""))
+        out.append(mos(f"xd{code}c", f"sel{code}", first, f"m{code}", "vssa", "nfet_01v8", 0.84, 0.15, ""))
+        out.append(mos(f"xd{code}d", f"m{code}", second, "vssa", "vssa", "nfet_01v8", 0.84, 0.15, ""))
+
+    out += rule("Output pull-downs in power-down")
+    out.append(mos("xpdp", "outn", "pd", "vssa", "vssa", "nfet_01v8", 1, 0.5, "discharges 1 pF in well under 1 us"))
+    out.append(mos("xpdn", "outp", "pd", "vssa", "vssa", "nfet_01v8", 1, 0.5, "matched to xpdp"))
+
+    out += ["", ".ends vga_stage", ""]
+    return "\n".join(out)
+
+
+if __name__ == "__main__":
+    Path(__file__).with_name("vga_stage.sp").write_text(netlist())

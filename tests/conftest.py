@@ -1,0 +1,12 @@
+# ------------------------------------------------------------------------------
+# conftest.py -- import paths for the measurement tests
+# ------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+for folder in (ROOT / "python", ROOT / "tests"):
+    if str(folder) not in sys.path:
+        sys.path.insert(0, str(folder))
