@@ -4,11 +4,18 @@
 
 CONFIG  := signoff/lomar_vga.toml
 PYTHON  ?= python3
-RUNS    := build/signoff/lomar_vga/spec
+FRAME   := build/signoff/frame_typical
 
-.PHONY: all rtl netlist frame test signoff pytest clean
+.PHONY: all setup rtl netlist frame test signoff pytest clean
 
 all: rtl netlist
+
+# ------------------------------------------------------------------------------
+# Python packages the measurement, plots and tests import
+# ------------------------------------------------------------------------------
+
+setup:
+	$(PYTHON) -m pip install --no-cache-dir -q pytest matplotlib numpy
 
 # ------------------------------------------------------------------------------
 # Build from source
@@ -29,20 +36,21 @@ netlist/vga_stage.sp: netlist/vga_stage.py
 # Main job: the frame bench at typical, and its plot
 # ------------------------------------------------------------------------------
 
-frame: all
-	signoff sim $(CONFIG) frame --corner typical
-	PYTHONPATH=python $(PYTHON) -m lomar.plot_frame $(RUNS)/frame/typical/frame.txt doc/frame.png
+frame: setup all
+	signoff sim $(CONFIG) frame --corner typical --out $(FRAME)
+	PYTHONPATH=python $(PYTHON) -m lomar.plot_frame $(FRAME)/spec/frame/typical/frame.txt doc/frame.png
 
 # ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
 
-test: all pytest signoff
+test: setup all pytest signoff
 
 pytest:
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
 
 signoff:
+	@echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep .
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
