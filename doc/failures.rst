@@ -6,8 +6,10 @@ lomar-vga design failures
 =====================
 
 Each failure below was seen in a simulation of the first cut, at the typical
-corner unless it says otherwise. The entries are in the order in which they
-were met.
+corner unless it says otherwise. Every figure comes from the schematic with
+estimated wire loads, in the bench named beside it (``signoff sim`` at typical
+while the design moved, ``signoff run`` for the final ones). The entries are in
+the order in which they were met.
 
 1.1 Loads short of the tail current
 -----------------------------------
@@ -32,7 +34,7 @@ eight separate units each, like the reference.
 --------------------------------
 
 With integer taps of 12, 17, 24 and 34 units and R_S of 7 units, the gains were
-0.7 to 1.1 dB low and the steps shrank with the code (5.93, 5.86, 5.81 dB). The
+0.7 to 1.1 dB low and the steps shrank with the code (5.93, 5.86, 5.81 dB, frame bench). The
 output resistance of the stage is about 500 units of R_U, so the loading grows
 with the tap. The taps were fitted to the measured loading with half-unit
 resolution (two units in parallel): R_S of 8 units and taps at 13, 18.5, 26.5
@@ -42,8 +44,9 @@ and 38.5 units. The frame bench now gives steps of 5.94, 6.00 and 6.09 dB.
 ----------------------------------------
 
 With nfet_01v8 in the pair the input noise at 100 kHz and 24 dB was
-53.5 nV/rtHz, 39 nV/rtHz of it the pair's 1/f noise. The LVT device of the same
-size has a third of that gate-referred noise in the kit's models. The pair is
+53.5 nV/rtHz (noise bench), 39 nV/rtHz of it the pair's 1/f noise. The LVT device of the same
+size has a third of that gate-referred noise in the kit's models (a single
+device at 40 uA in .noise gave 7.5 against 25.4 nV/rtHz). The pair is
 now LVT and the noise bench gives 35.8 nV/rtHz. The branch is still cut in
 power-down by the regular tails and loads.
 
@@ -51,7 +54,7 @@ power-down by the regular tails and loads.
 ---------------------------------------
 
 Stage one drives only C2 in series with stage two's input while it amplifies.
-There the CM loop crossed at 17 MHz with 63 degrees, and at the 24 dB code the
+There the CM loop crossed at 17 MHz with 63 degrees (loops bench), and at the 24 dB code the
 sense node (R_cm/2 with the tap switches) fell to 55 degrees. A 0.6 pF MIM
 capacitor on each stage output and a 0.5 pF MIM capacitor across each sense
 string raised the worst case to 66.8 degrees (loops bench, schematic).

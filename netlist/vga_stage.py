@@ -48,20 +48,20 @@ def chain(prefix, start, stops, reason):
             count += 1
             done += 1
             nxt = name if done == units else f"{prefix}{count}"
-            lines.append(resistor(f"x{prefix}{count}", node, nxt, reason if count == 1 else ""))
+            lines.append(resistor(f"x{prefix}{count}", node, nxt, reason))
             node = nxt
         if done < units:
             count += 1
             done += 0.5
             for half in "ab":
-                lines.append(resistor(f"x{prefix}{count}{half}", node, name, "half unit" if half == "a" else ""))
+                lines.append(resistor(f"x{prefix}{count}{half}", node, name, "half unit, two in parallel"))
             node = name
     return lines
 
 
 def string(side, output):
     """One side's R_cm string, a tap at each code's count of units."""
-    return chain(f"r{side}", output, [(units, f"t{side}{code}") for units, code in TAPS], "R_U")
+    return chain(f"r{side}", output, [(units, f"t{side}{code}") for units, code in TAPS], "R_U, R_cm unit")
 
 
 def netlist():
@@ -86,23 +86,23 @@ def netlist():
 
     out += rule("Input pair and split tails")
     for finger in range(1, PAIR_FINGERS + 1):
-        reason = "bias M1 device, W and L, gm 0.6 mS at 40 uA" if finger == 1 else ""
+        reason = "bias M1 device, W and L, gm 0.6 mS at 40 uA" if finger == 1 else "finger of xmp"
         out.append(mos(f"xmp{finger}", "outn", "gp", "sp", "vssa", "nfet_01v8_lvt", 7, 1, reason))
     for finger in range(1, PAIR_FINGERS + 1):
-        out.append(mos(f"xmn{finger}", "outp", "gn", "sn", "vssa", "nfet_01v8_lvt", 7, 1, "matched to xmp" if finger == 1 else ""))
+        out.append(mos(f"xmn{finger}", "outp", "gn", "sn", "vssa", "nfet_01v8_lvt", 7, 1, "matched to xmp" if finger == 1 else "finger of xmn"))
     for unit in range(1, TAIL_UNITS + 1):
-        out.append(mos(f"xtp{unit}", "sp", "vbn", "vssa", "vssa", "nfet_01v8", 4, 2, "UN, 40 uA in eight" if unit == 1 else ""))
+        out.append(mos(f"xtp{unit}", "sp", "vbn", "vssa", "vssa", "nfet_01v8", 4, 2, "UN, 40 uA in eight" if unit == 1 else "UN unit"))
     for unit in range(1, TAIL_UNITS + 1):
-        out.append(mos(f"xtn{unit}", "sn", "vbn", "vssa", "vssa", "nfet_01v8", 4, 2, "matched to xtp" if unit == 1 else ""))
-    out += chain("rs", "sp", [(SOURCE_UNITS, "sn")], f"R_S, {SOURCE_UNITS:g} R_U, sets G_m with the tap counts")
+        out.append(mos(f"xtn{unit}", "sn", "vbn", "vssa", "vssa", "nfet_01v8", 4, 2, "matched to xtp" if unit == 1 else "UN unit"))
+    out += chain("rs", "sp", [(SOURCE_UNITS, "sn")], f"R_U, R_S of {SOURCE_UNITS:g} sets G_m with the taps")
 
     out += rule("Loads: fixed part and CMFB part")
     for side, node in (("p", "outn"), ("n", "outp")):
         for unit in range(1, FIXED_UNITS + 1):
-            reason = f"UP, {FIXED_UNITS} of them balance the tail with the OTA centred" if unit == 1 and side == "p" else ""
+            reason = f"UP, {FIXED_UNITS} of them balance the tail with the OTA centred" if unit == 1 and side == "p" else "UP unit"
             out.append(mos(f"xlf{side}{unit}", node, "vbp", "vdda", "vdda", "pfet_01v8", 4, 2, reason))
         for unit in range(1, CMFB_UNITS + 1):
-            reason = "OTA diode size, twice its current, 10 uA" if unit == 1 and side == "p" else ""
+            reason = "OTA diode size, twice its current, 10 uA" if unit == 1 and side == "p" else "copy of the OTA diode"
             out.append(mos(f"xlc{side}{unit}", node, "vcmfb", "vdda", "vdda", "pfet_01v8", 10, 1, reason))
 
     out += rule("CM loop load")
@@ -110,14 +110,14 @@ def netlist():
     out.append("* and the CM crossover there would come too near the vcmfb pole.")
     for side, node in (("p", "outp"), ("n", "outn")):
         line = f"xcl{side}      {node:<6} vssa   sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3"
-        out.append(f"{line:<104} $ 0.6 pF, CM crossover near 10 MHz at the lightest load" if side == "p" else line)
+        out.append(f"{line:<104} $ 0.6 pF, CM crossover near 10 MHz at the lightest load" if side == "p" else f"{line:<104} $ matched to xclp")
 
     out.append("* The sense node sees R_cm/2 and the tap switches, and that pole falls with")
     out.append("* the code. A capacitor across each string cancels it and loads only the")
     out.append("* differential mode. Bottom plates sit on the outputs.")
     for side, node in (("p", "outp"), ("n", "outn")):
         line = f"xcf{side}      cm     {node:<6} sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8"
-        out.append(f"{line:<104} $ 0.5 pF, about twice the switch capacitance on cm" if side == "p" else line)
+        out.append(f"{line:<104} $ 0.5 pF, about twice the switch capacitance on cm" if side == "p" else f"{line:<104} $ matched to xcfp")
 
     out += rule("R_cm strings")
     out += string("p", "outp")
@@ -141,9 +141,9 @@ def netlist():
         first = "g1" if code[0] == "1" else "g1b"
         second = "g0" if code[1] == "1" else "g0b"
         out.append(mos(f"xd{code}a", f"sel{code}", first, "vdda", "vdda", "pfet_01v8", 0.84, 0.15, "NAND2, low selects"))
-        out.append(mos(f"xd{code}b", f"sel{code}", second, "vdda", "vdda", "pfet_01v8", 0.84, 0.15, ""))
-        out.append(mos(f"xd{code}c", f"sel{code}", first, f"m{code}", "vssa", "nfet_01v8", 0.84, 0.15, ""))
-        out.append(mos(f"xd{code}d", f"m{code}", second, "vssa", "vssa", "nfet_01v8", 0.84, 0.15, ""))
+        out.append(mos(f"xd{code}b", f"sel{code}", second, "vdda", "vdda", "pfet_01v8", 0.84, 0.15, "NAND2, minimum"))
+        out.append(mos(f"xd{code}c", f"sel{code}", first, f"m{code}", "vssa", "nfet_01v8", 0.84, 0.15, "NAND2, twice minimum in series"))
+        out.append(mos(f"xd{code}d", f"m{code}", second, "vssa", "vssa", "nfet_01v8", 0.84, 0.15, "NAND2, twice minimum in series"))
 
     out += rule("Output pull-downs in power-down")
     out.append(mos("xpdp", "outn", "pd", "vssa", "vssa", "nfet_01v8", 1, 0.5, "discharges 1 pF in well under 1 us"))

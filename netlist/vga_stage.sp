@@ -19,57 +19,57 @@
 * Input pair and split tails
 *-------------------------------------------------------------------------------
 xmp1      outn   gp     sp     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ bias M1 device, W and L, gm 0.6 mS at 40 uA
-xmp2      outn   gp     sp     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xmp3      outn   gp     sp     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xmp4      outn   gp     sp     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmp2      outn   gp     sp     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ finger of xmp
+xmp3      outn   gp     sp     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ finger of xmp
+xmp4      outn   gp     sp     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ finger of xmp
 xmn1      outp   gn     sn     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ matched to xmp
-xmn2      outp   gn     sn     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xmn3      outp   gn     sn     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xmn4      outp   gn     sn     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmn2      outp   gn     sn     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ finger of xmn
+xmn3      outp   gn     sn     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ finger of xmn
+xmn4      outp   gn     sn     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ finger of xmn
 xtp1      sp     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN, 40 uA in eight
-xtp2      sp     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtp3      sp     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtp4      sp     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtp5      sp     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtp6      sp     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtp7      sp     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtp8      sp     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtp2      sp     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
+xtp3      sp     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
+xtp4      sp     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
+xtp5      sp     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
+xtp6      sp     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
+xtp7      sp     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
+xtp8      sp     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
 xtn1      sn     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xtp
-xtn2      sn     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtn3      sn     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtn4      sn     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtn5      sn     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtn6      sn     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtn7      sn     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtn8      sn     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrs1      sp     rs1    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_S, 8 R_U, sets G_m with the tap counts
-xrs2      rs1    rs2    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrs3      rs2    rs3    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrs4      rs3    rs4    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrs5      rs4    rs5    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrs6      rs5    rs6    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrs7      rs6    rs7    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrs8      rs7    sn     vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
+xtn2      sn     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
+xtn3      sn     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
+xtn4      sn     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
+xtn5      sn     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
+xtn6      sn     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
+xtn7      sn     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
+xtn8      sn     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
+xrs1      sp     rs1    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_S of 8 sets G_m with the taps
+xrs2      rs1    rs2    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_S of 8 sets G_m with the taps
+xrs3      rs2    rs3    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_S of 8 sets G_m with the taps
+xrs4      rs3    rs4    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_S of 8 sets G_m with the taps
+xrs5      rs4    rs5    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_S of 8 sets G_m with the taps
+xrs6      rs5    rs6    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_S of 8 sets G_m with the taps
+xrs7      rs6    rs7    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_S of 8 sets G_m with the taps
+xrs8      rs7    sn     vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_S of 8 sets G_m with the taps
 
 *-------------------------------------------------------------------------------
 * Loads: fixed part and CMFB part
 *-------------------------------------------------------------------------------
 xlfp1     outn   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UP, 6 of them balance the tail with the OTA centred
-xlfp2     outn   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlfp3     outn   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlfp4     outn   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlfp5     outn   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlfp6     outn   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlfp2     outn   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UP unit
+xlfp3     outn   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UP unit
+xlfp4     outn   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UP unit
+xlfp5     outn   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UP unit
+xlfp6     outn   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UP unit
 xlcp1     outn   vcmfb  vdda   vdda  sky130_fd_pr__pfet_01v8       w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ OTA diode size, twice its current, 10 uA
-xlcp2     outn   vcmfb  vdda   vdda  sky130_fd_pr__pfet_01v8       w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xlfn1     outp   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlfn2     outp   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlfn3     outp   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlfn4     outp   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlfn5     outp   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlfn6     outp   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlcn1     outp   vcmfb  vdda   vdda  sky130_fd_pr__pfet_01v8       w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xlcn2     outp   vcmfb  vdda   vdda  sky130_fd_pr__pfet_01v8       w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xlcp2     outn   vcmfb  vdda   vdda  sky130_fd_pr__pfet_01v8       w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of the OTA diode
+xlfn1     outp   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UP unit
+xlfn2     outp   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UP unit
+xlfn3     outp   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UP unit
+xlfn4     outp   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UP unit
+xlfn5     outp   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UP unit
+xlfn6     outp   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UP unit
+xlcn1     outp   vcmfb  vdda   vdda  sky130_fd_pr__pfet_01v8       w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of the OTA diode
+xlcn2     outp   vcmfb  vdda   vdda  sky130_fd_pr__pfet_01v8       w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of the OTA diode
 
 *-------------------------------------------------------------------------------
 * CM loop load
@@ -77,96 +77,96 @@ xlcn2     outp   vcmfb  vdda   vdda  sky130_fd_pr__pfet_01v8       w=10 l=1 ad=2
 * Stage one drives only C2 in series with stage two's input when amplifying,
 * and the CM crossover there would come too near the vcmfb pole.
 xclp      outp   vssa   sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3                                         $ 0.6 pF, CM crossover near 10 MHz at the lightest load
-xcln      outn   vssa   sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
+xcln      outn   vssa   sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3                                         $ matched to xclp
 * The sense node sees R_cm/2 and the tap switches, and that pole falls with
 * the code. A capacitor across each string cancels it and loads only the
 * differential mode. Bottom plates sit on the outputs.
 xcfp      cm     outp   sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8                                         $ 0.5 pF, about twice the switch capacitance on cm
-xcfn      cm     outn   sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcfn      cm     outn   sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8                                         $ matched to xcfp
 
 *-------------------------------------------------------------------------------
 * R_cm strings
 *-------------------------------------------------------------------------------
-xrp1      outp   rp1    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U
-xrp2      rp1    rp2    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrp3      rp2    rp3    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrp4      rp3    rp4    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrp5      rp4    rp5    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrp6      rp5    rp6    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrp7      rp6    rp7    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrp8      rp7    rp8    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrp9      rp8    rp9    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrp10     rp9    rp10   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrp11     rp10   rp11   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrp12     rp11   rp12   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrp13     rp12   tp00   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrp14     tp00   rp14   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrp15     rp14   rp15   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrp16     rp15   rp16   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrp17     rp16   rp17   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrp18     rp17   rp18   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrp19a    rp18   tp01   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ half unit
-xrp19b    rp18   tp01   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrp20     tp01   rp20   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrp21     rp20   rp21   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrp22     rp21   rp22   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrp23     rp22   rp23   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrp24     rp23   rp24   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrp25     rp24   rp25   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrp26     rp25   rp26   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrp27     rp26   tp10   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrp28     tp10   rp28   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrp29     rp28   rp29   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrp30     rp29   rp30   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrp31     rp30   rp31   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrp32     rp31   rp32   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrp33     rp32   rp33   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrp34     rp33   rp34   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrp35     rp34   rp35   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrp36     rp35   rp36   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrp37     rp36   rp37   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrp38     rp37   rp38   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrp39     rp38   tp11   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrn1      outn   rn1    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U
-xrn2      rn1    rn2    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrn3      rn2    rn3    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrn4      rn3    rn4    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrn5      rn4    rn5    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrn6      rn5    rn6    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrn7      rn6    rn7    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrn8      rn7    rn8    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrn9      rn8    rn9    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrn10     rn9    rn10   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrn11     rn10   rn11   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrn12     rn11   rn12   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrn13     rn12   tn00   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrn14     tn00   rn14   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrn15     rn14   rn15   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrn16     rn15   rn16   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrn17     rn16   rn17   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrn18     rn17   rn18   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrn19a    rn18   tn01   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ half unit
-xrn19b    rn18   tn01   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrn20     tn01   rn20   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrn21     rn20   rn21   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrn22     rn21   rn22   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrn23     rn22   rn23   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrn24     rn23   rn24   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrn25     rn24   rn25   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrn26     rn25   rn26   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrn27     rn26   tn10   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrn28     tn10   rn28   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrn29     rn28   rn29   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrn30     rn29   rn30   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrn31     rn30   rn31   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrn32     rn31   rn32   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrn33     rn32   rn33   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrn34     rn33   rn34   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrn35     rn34   rn35   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrn36     rn35   rn36   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrn37     rn36   rn37   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrn38     rn37   rn38   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
-xrn39     rn38   tn11   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3
+xrp1      outp   rp1    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrp2      rp1    rp2    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrp3      rp2    rp3    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrp4      rp3    rp4    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrp5      rp4    rp5    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrp6      rp5    rp6    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrp7      rp6    rp7    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrp8      rp7    rp8    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrp9      rp8    rp9    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrp10     rp9    rp10   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrp11     rp10   rp11   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrp12     rp11   rp12   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrp13     rp12   tp00   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrp14     tp00   rp14   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrp15     rp14   rp15   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrp16     rp15   rp16   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrp17     rp16   rp17   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrp18     rp17   rp18   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrp19a    rp18   tp01   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ half unit, two in parallel
+xrp19b    rp18   tp01   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ half unit, two in parallel
+xrp20     tp01   rp20   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrp21     rp20   rp21   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrp22     rp21   rp22   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrp23     rp22   rp23   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrp24     rp23   rp24   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrp25     rp24   rp25   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrp26     rp25   rp26   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrp27     rp26   tp10   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrp28     tp10   rp28   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrp29     rp28   rp29   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrp30     rp29   rp30   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrp31     rp30   rp31   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrp32     rp31   rp32   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrp33     rp32   rp33   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrp34     rp33   rp34   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrp35     rp34   rp35   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrp36     rp35   rp36   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrp37     rp36   rp37   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrp38     rp37   rp38   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrp39     rp38   tp11   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrn1      outn   rn1    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrn2      rn1    rn2    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrn3      rn2    rn3    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrn4      rn3    rn4    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrn5      rn4    rn5    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrn6      rn5    rn6    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrn7      rn6    rn7    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrn8      rn7    rn8    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrn9      rn8    rn9    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrn10     rn9    rn10   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrn11     rn10   rn11   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrn12     rn11   rn12   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrn13     rn12   tn00   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrn14     tn00   rn14   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrn15     rn14   rn15   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrn16     rn15   rn16   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrn17     rn16   rn17   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrn18     rn17   rn18   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrn19a    rn18   tn01   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ half unit, two in parallel
+xrn19b    rn18   tn01   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ half unit, two in parallel
+xrn20     tn01   rn20   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrn21     rn20   rn21   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrn22     rn21   rn22   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrn23     rn22   rn23   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrn24     rn23   rn24   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrn25     rn24   rn25   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrn26     rn25   rn26   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrn27     rn26   tn10   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrn28     tn10   rn28   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrn29     rn28   rn29   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrn30     rn29   rn30   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrn31     rn30   rn31   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrn32     rn31   rn32   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrn33     rn32   rn33   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrn34     rn33   rn34   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrn35     rn34   rn35   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrn36     rn35   rn36   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrn37     rn36   rn37   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrn38     rn37   rn38   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
+xrn39     rn38   tn11   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
 
 *-------------------------------------------------------------------------------
 * Tap switches to the centre node
@@ -191,21 +191,21 @@ xig1p     g1b    g1     vdda   vdda  sky130_fd_pr__pfet_01v8       w=0.84 l=0.15
 xig0n     g0b    g0     vssa   vssa  sky130_fd_pr__nfet_01v8       w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
 xig0p     g0b    g0     vdda   vdda  sky130_fd_pr__pfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
 xd00a     sel00  g1b    vdda   vdda  sky130_fd_pr__pfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND2, low selects
-xd00b     sel00  g0b    vdda   vdda  sky130_fd_pr__pfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xd00c     sel00  g1b    m00    vssa  sky130_fd_pr__nfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xd00d     m00    g0b    vssa   vssa  sky130_fd_pr__nfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd00b     sel00  g0b    vdda   vdda  sky130_fd_pr__pfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND2, minimum
+xd00c     sel00  g1b    m00    vssa  sky130_fd_pr__nfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND2, twice minimum in series
+xd00d     m00    g0b    vssa   vssa  sky130_fd_pr__nfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND2, twice minimum in series
 xd01a     sel01  g1b    vdda   vdda  sky130_fd_pr__pfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND2, low selects
-xd01b     sel01  g0     vdda   vdda  sky130_fd_pr__pfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xd01c     sel01  g1b    m01    vssa  sky130_fd_pr__nfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xd01d     m01    g0     vssa   vssa  sky130_fd_pr__nfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd01b     sel01  g0     vdda   vdda  sky130_fd_pr__pfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND2, minimum
+xd01c     sel01  g1b    m01    vssa  sky130_fd_pr__nfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND2, twice minimum in series
+xd01d     m01    g0     vssa   vssa  sky130_fd_pr__nfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND2, twice minimum in series
 xd10a     sel10  g1     vdda   vdda  sky130_fd_pr__pfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND2, low selects
-xd10b     sel10  g0b    vdda   vdda  sky130_fd_pr__pfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xd10c     sel10  g1     m10    vssa  sky130_fd_pr__nfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xd10d     m10    g0b    vssa   vssa  sky130_fd_pr__nfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd10b     sel10  g0b    vdda   vdda  sky130_fd_pr__pfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND2, minimum
+xd10c     sel10  g1     m10    vssa  sky130_fd_pr__nfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND2, twice minimum in series
+xd10d     m10    g0b    vssa   vssa  sky130_fd_pr__nfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND2, twice minimum in series
 xd11a     sel11  g1     vdda   vdda  sky130_fd_pr__pfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND2, low selects
-xd11b     sel11  g0     vdda   vdda  sky130_fd_pr__pfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xd11c     sel11  g1     m11    vssa  sky130_fd_pr__nfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xd11d     m11    g0     vssa   vssa  sky130_fd_pr__nfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xd11b     sel11  g0     vdda   vdda  sky130_fd_pr__pfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND2, minimum
+xd11c     sel11  g1     m11    vssa  sky130_fd_pr__nfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND2, twice minimum in series
+xd11d     m11    g0     vssa   vssa  sky130_fd_pr__nfet_01v8       w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND2, twice minimum in series
 
 *-------------------------------------------------------------------------------
 * Output pull-downs in power-down
