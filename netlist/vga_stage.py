@@ -22,16 +22,23 @@ FIXED_UNITS = 6                    # UP, W=4 L=2 at 5 uA
 CMFB_UNITS = 2                     # W=10 L=1, each a copy of the OTA diode
 
 
+def annotate(line, reason):
+    return f"{line:<104} $ {reason}" if reason else line
+
+
 def mos(name, drain, gate, source, body, model, w, l, reason):
     area, perimeter = round(0.29 * w, 4), round(2 * (w + 0.29), 4)
     geometry = f"w={w:g} l={l:g} ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}"
-    line = f"{name:<9} {drain:<6} {gate:<6} {source:<6} {body:<5} sky130_fd_pr__{model:<15} {geometry}"
-    return f"{line:<104} $ {reason}" if reason else line
+    return annotate(f"{name:<9} {drain:<6} {gate:<6} {source:<6} {body:<5} sky130_fd_pr__{model:<15} {geometry}", reason)
 
 
 def resistor(name, plus, minus, reason=""):
-    line = f"{name:<9} {plus:<6} {minus:<6} vssa  sky130_fd_pr__res_high_po {UNIT_RES}"
-    return f"{line:<104} $ {reason}" if reason else line
+    return annotate(f"{name:<9} {plus:<6} {minus:<6} vssa  sky130_fd_pr__res_high_po {UNIT_RES}", reason)
+
+
+def capacitor(name, top, bottom, side, reason):
+    """A square MIM capacitor, top plate first."""
+    return annotate(f"{name:<9} {top:<6} {bottom:<6} sky130_fd_pr__cap_mim_m3_1 w={side:g} l={side:g}", reason)
 
 
 def rule(title):
@@ -108,16 +115,14 @@ def netlist():
     out += rule("CM loop load")
     out.append("* Stage one drives only C2 in series with stage two's input when amplifying,")
     out.append("* and the CM crossover there would come too near the vcmfb pole.")
-    for side, node in (("p", "outp"), ("n", "outn")):
-        line = f"xcl{side}      {node:<6} vssa   sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3"
-        out.append(f"{line:<104} $ 0.6 pF, CM crossover near 10 MHz at the lightest load" if side == "p" else f"{line:<104} $ matched to xclp")
+    out.append(capacitor("xclp", "outp", "vssa", 17.3, "0.6 pF, CM crossover near 10 MHz at the lightest load"))
+    out.append(capacitor("xcln", "outn", "vssa", 17.3, "matched to xclp"))
 
     out.append("* The sense node sees R_cm/2 and the tap switches, and that pole falls with")
     out.append("* the code. A capacitor across each string cancels it and loads only the")
     out.append("* differential mode. Bottom plates sit on the outputs.")
-    for side, node in (("p", "outp"), ("n", "outn")):
-        line = f"xcf{side}      cm     {node:<6} sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8"
-        out.append(f"{line:<104} $ 0.5 pF, about twice the switch capacitance on cm" if side == "p" else f"{line:<104} $ matched to xcfp")
+    out.append(capacitor("xcfp", "cm", "outp", 15.8, "0.5 pF, about twice the switch capacitance on cm"))
+    out.append(capacitor("xcfn", "cm", "outn", 15.8, "matched to xcfp"))
 
     out += rule("R_cm strings")
     out += string("p", "outp")
