@@ -11,10 +11,16 @@
 *-------------------------------------------------------------------------------
 * Storage capacitors, bottom plate to the driving side
 *-------------------------------------------------------------------------------
-xcp   gp    inp   sky130_fd_pr__cap_mim_m3_1  w=31.5 l=31.5  $ 2 pF, kT/C and at least 8 x the stage input
-xcn   gn    inn   sky130_fd_pr__cap_mim_m3_1  w=31.5 l=31.5  $ matched to xcp
-cbp   inp   vssa  200f                                      $ estimate: bottom plate, 10% of C_az
-cbn   inn   vssa  200f                                      $ estimate: bottom plate, 10% of C_az
+* Four units a side, because the kit's generator stops at 30 um. The sides
+* are interleaved in the layout, so a gradient moves both alike.
+xcp1  gp    inp   sky130_fd_pr__cap_mim_m3_1  w=15.8 l=15.8  $ 0.51 pF unit, four give 2 pF for kT/C and 8 x the stage input
+xcp2  gp    inp   sky130_fd_pr__cap_mim_m3_1  w=15.8 l=15.8  $ unit of C_az
+xcp3  gp    inp   sky130_fd_pr__cap_mim_m3_1  w=15.8 l=15.8  $ unit of C_az
+xcp4  gp    inp   sky130_fd_pr__cap_mim_m3_1  w=15.8 l=15.8  $ unit of C_az
+xcn1  gn    inn   sky130_fd_pr__cap_mim_m3_1  w=15.8 l=15.8  $ matched to xcp1
+xcn2  gn    inn   sky130_fd_pr__cap_mim_m3_1  w=15.8 l=15.8  $ unit of C_az
+xcn3  gn    inn   sky130_fd_pr__cap_mim_m3_1  w=15.8 l=15.8  $ unit of C_az
+xcn4  gn    inn   sky130_fd_pr__cap_mim_m3_1  w=15.8 l=15.8  $ unit of C_az
 
 *-------------------------------------------------------------------------------
 * Gate-to-own-drain transmission gates

@@ -19,36 +19,36 @@ XIN2  divider_off enable      vssa        vssa  sky130_fd_pr__nfet_01v8   w=0.5 
 XPS   string_top  divider_off vdda        vdda  sky130_fd_pr__pfet_01v8   w=40   l=0.5  ad=11.6   as=11.6   pd=80.58 ps=80.58 $ 240 ohm, vocm 0.25 % low, pA off
 
 * divider, 30 units
-XR1   vssa        d1          vssa               sky130_fd_pr__res_high_po w=1    l=9  $ R_D, 30 set 18 uA at 1.8 V
-XR2   d1          tap_low     vssa               sky130_fd_pr__res_high_po w=1    l=9  $ R_D, 30 set 18 uA at 1.8 V
-XR3   tap_low     d3          vssa               sky130_fd_pr__res_high_po w=1    l=9  $ R_D, 30 set 18 uA at 1.8 V
-XR4   d3          tap_high    vssa               sky130_fd_pr__res_high_po w=1    l=9  $ R_D, 30 set 18 uA at 1.8 V
-XR5   tap_high    d5          vssa               sky130_fd_pr__res_high_po w=1    l=9  $ R_D, 30 set 18 uA at 1.8 V
-XR6   d5          d6          vssa               sky130_fd_pr__res_high_po w=1    l=9  $ R_D, 30 set 18 uA at 1.8 V
-XR7   d6          d7          vssa               sky130_fd_pr__res_high_po w=1    l=9  $ R_D, 30 set 18 uA at 1.8 V
-XR8   d7          d8          vssa               sky130_fd_pr__res_high_po w=1    l=9  $ R_D, 30 set 18 uA at 1.8 V
-XR9   d8          d9          vssa               sky130_fd_pr__res_high_po w=1    l=9  $ R_D, 30 set 18 uA at 1.8 V
-XR10  d9          d10         vssa               sky130_fd_pr__res_high_po w=1    l=9  $ R_D, 30 set 18 uA at 1.8 V
-XR11  d10         d11         vssa               sky130_fd_pr__res_high_po w=1    l=9  $ R_D, 30 set 18 uA at 1.8 V
-XR12  d11         d12         vssa               sky130_fd_pr__res_high_po w=1    l=9  $ R_D, 30 set 18 uA at 1.8 V
-XR13  d12         d13         vssa               sky130_fd_pr__res_high_po w=1    l=9  $ R_D, 30 set 18 uA at 1.8 V
-XR14  d13         d14         vssa               sky130_fd_pr__res_high_po w=1    l=9  $ R_D, 30 set 18 uA at 1.8 V
-XR15  d14         d15         vssa               sky130_fd_pr__res_high_po w=1    l=9  $ R_D, 30 set 18 uA at 1.8 V
-XR16  d15         d16         vssa               sky130_fd_pr__res_high_po w=1    l=9  $ R_D, 30 set 18 uA at 1.8 V
-XR17  d16         d17         vssa               sky130_fd_pr__res_high_po w=1    l=9  $ R_D, 30 set 18 uA at 1.8 V
-XR18  d17         vocm        vssa               sky130_fd_pr__res_high_po w=1    l=9  $ R_D, 30 set 18 uA at 1.8 V
-XR19  vocm        d19         vssa               sky130_fd_pr__res_high_po w=1    l=9  $ R_D, 30 set 18 uA at 1.8 V
-XR20  d19         d20         vssa               sky130_fd_pr__res_high_po w=1    l=9  $ R_D, 30 set 18 uA at 1.8 V
-XR21  d20         d21         vssa               sky130_fd_pr__res_high_po w=1    l=9  $ R_D, 30 set 18 uA at 1.8 V
-XR22  d21         d22         vssa               sky130_fd_pr__res_high_po w=1    l=9  $ R_D, 30 set 18 uA at 1.8 V
-XR23  d22         d23         vssa               sky130_fd_pr__res_high_po w=1    l=9  $ R_D, 30 set 18 uA at 1.8 V
-XR24  d23         d24         vssa               sky130_fd_pr__res_high_po w=1    l=9  $ R_D, 30 set 18 uA at 1.8 V
-XR25  d24         d25         vssa               sky130_fd_pr__res_high_po w=1    l=9  $ R_D, 30 set 18 uA at 1.8 V
-XR26  d25         d26         vssa               sky130_fd_pr__res_high_po w=1    l=9  $ R_D, 30 set 18 uA at 1.8 V
-XR27  d26         d27         vssa               sky130_fd_pr__res_high_po w=1    l=9  $ R_D, 30 set 18 uA at 1.8 V
-XR28  d27         d28         vssa               sky130_fd_pr__res_high_po w=1    l=9  $ R_D, 30 set 18 uA at 1.8 V
-XR29  d28         d29         vssa               sky130_fd_pr__res_high_po w=1    l=9  $ R_D, 30 set 18 uA at 1.8 V
-XR30  d29         string_top  vssa               sky130_fd_pr__res_high_po w=1    l=9  $ R_D, 30 set 18 uA at 1.8 V
+XR1   vssa        d1          vssa               sky130_fd_pr__res_high_po w=1.41 l=12.7 $ R_D, 30 set 18 uA at 1.8 V
+XR2   d1          tap_low     vssa               sky130_fd_pr__res_high_po w=1.41 l=12.7 $ R_D, 30 set 18 uA at 1.8 V
+XR3   tap_low     d3          vssa               sky130_fd_pr__res_high_po w=1.41 l=12.7 $ R_D, 30 set 18 uA at 1.8 V
+XR4   d3          tap_high    vssa               sky130_fd_pr__res_high_po w=1.41 l=12.7 $ R_D, 30 set 18 uA at 1.8 V
+XR5   tap_high    d5          vssa               sky130_fd_pr__res_high_po w=1.41 l=12.7 $ R_D, 30 set 18 uA at 1.8 V
+XR6   d5          d6          vssa               sky130_fd_pr__res_high_po w=1.41 l=12.7 $ R_D, 30 set 18 uA at 1.8 V
+XR7   d6          d7          vssa               sky130_fd_pr__res_high_po w=1.41 l=12.7 $ R_D, 30 set 18 uA at 1.8 V
+XR8   d7          d8          vssa               sky130_fd_pr__res_high_po w=1.41 l=12.7 $ R_D, 30 set 18 uA at 1.8 V
+XR9   d8          d9          vssa               sky130_fd_pr__res_high_po w=1.41 l=12.7 $ R_D, 30 set 18 uA at 1.8 V
+XR10  d9          d10         vssa               sky130_fd_pr__res_high_po w=1.41 l=12.7 $ R_D, 30 set 18 uA at 1.8 V
+XR11  d10         d11         vssa               sky130_fd_pr__res_high_po w=1.41 l=12.7 $ R_D, 30 set 18 uA at 1.8 V
+XR12  d11         d12         vssa               sky130_fd_pr__res_high_po w=1.41 l=12.7 $ R_D, 30 set 18 uA at 1.8 V
+XR13  d12         d13         vssa               sky130_fd_pr__res_high_po w=1.41 l=12.7 $ R_D, 30 set 18 uA at 1.8 V
+XR14  d13         d14         vssa               sky130_fd_pr__res_high_po w=1.41 l=12.7 $ R_D, 30 set 18 uA at 1.8 V
+XR15  d14         d15         vssa               sky130_fd_pr__res_high_po w=1.41 l=12.7 $ R_D, 30 set 18 uA at 1.8 V
+XR16  d15         d16         vssa               sky130_fd_pr__res_high_po w=1.41 l=12.7 $ R_D, 30 set 18 uA at 1.8 V
+XR17  d16         d17         vssa               sky130_fd_pr__res_high_po w=1.41 l=12.7 $ R_D, 30 set 18 uA at 1.8 V
+XR18  d17         vocm        vssa               sky130_fd_pr__res_high_po w=1.41 l=12.7 $ R_D, 30 set 18 uA at 1.8 V
+XR19  vocm        d19         vssa               sky130_fd_pr__res_high_po w=1.41 l=12.7 $ R_D, 30 set 18 uA at 1.8 V
+XR20  d19         d20         vssa               sky130_fd_pr__res_high_po w=1.41 l=12.7 $ R_D, 30 set 18 uA at 1.8 V
+XR21  d20         d21         vssa               sky130_fd_pr__res_high_po w=1.41 l=12.7 $ R_D, 30 set 18 uA at 1.8 V
+XR22  d21         d22         vssa               sky130_fd_pr__res_high_po w=1.41 l=12.7 $ R_D, 30 set 18 uA at 1.8 V
+XR23  d22         d23         vssa               sky130_fd_pr__res_high_po w=1.41 l=12.7 $ R_D, 30 set 18 uA at 1.8 V
+XR24  d23         d24         vssa               sky130_fd_pr__res_high_po w=1.41 l=12.7 $ R_D, 30 set 18 uA at 1.8 V
+XR25  d24         d25         vssa               sky130_fd_pr__res_high_po w=1.41 l=12.7 $ R_D, 30 set 18 uA at 1.8 V
+XR26  d25         d26         vssa               sky130_fd_pr__res_high_po w=1.41 l=12.7 $ R_D, 30 set 18 uA at 1.8 V
+XR27  d26         d27         vssa               sky130_fd_pr__res_high_po w=1.41 l=12.7 $ R_D, 30 set 18 uA at 1.8 V
+XR28  d27         d28         vssa               sky130_fd_pr__res_high_po w=1.41 l=12.7 $ R_D, 30 set 18 uA at 1.8 V
+XR29  d28         d29         vssa               sky130_fd_pr__res_high_po w=1.41 l=12.7 $ R_D, 30 set 18 uA at 1.8 V
+XR30  d29         string_top  vssa               sky130_fd_pr__res_high_po w=1.41 l=12.7 $ R_D, 30 set 18 uA at 1.8 V
 
 * vocm hold
 XDC   vssa        vocm        vssa        vssa  sky130_fd_pr__nfet_01v8   w=20   l=8    ad=5.8    as=5.8    pd=40.58 ps=40.58 $ 1.3 pF, 300 ns settling with R_th

@@ -17,7 +17,8 @@ TAPS = [(13, "00"), (18.5, "01"), (26.5, "10"), (38.5, "11")]   # units from the
 SWITCH_W_AT_FIRST_TAP = 100.0      # um, LVT PMOS, L = 0.35
 
 PAIR_FINGERS = 4                   # W=7 L=1 each, as the bias M1
-TAIL_UNITS = 8                     # UN, W=4 L=2 at 5 uA
+TAIL_UNITS = 16                    # UN, W=4 L=2 at 5 uA
+CAP_SIDE = 15.8                    # um, the slice's unit MIM capacitor, 0.51 pF
 FIXED_UNITS = 6                    # UP, W=4 L=2 at 5 uA
 CMFB_UNITS = 2                     # W=10 L=1, each a copy of the OTA diode
 
@@ -86,22 +87,26 @@ def netlist():
         "*",
         "* The pair is LVT because its 1/f noise at 100 kHz is a third of the regular",
         "* device's at the same area, and it leaves the tails more headroom. Its branch",
-        "* is still cut in power-down by the regular tails and loads.",
+        "* is still cut in power-down by the regular tail and loads.",
+        "*",
+        "* One tail of sixteen units sits at the midpoint of R_S, so its noise current",
+        "* is common mode. Split tails made it differential, and it reached the input",
+        "* as i_n R_S/2: 59% of the noise power hot with high-resistance passives.",
         "",
         ".subckt vga_stage vdda vssa pd g1 g0 vbn vbp vcmfb gp gn outp outn cm",
     ]
 
-    out += rule("Input pair and split tails")
+    out += rule("Input pair and tail at the midpoint of R_S")
     for finger in range(1, PAIR_FINGERS + 1):
         reason = "bias M1 device, W and L, gm 0.6 mS at 40 uA" if finger == 1 else "finger of xmp"
         out.append(mos(f"xmp{finger}", "outn", "gp", "sp", "vssa", "nfet_01v8_lvt", 7, 1, reason))
     for finger in range(1, PAIR_FINGERS + 1):
         out.append(mos(f"xmn{finger}", "outp", "gn", "sn", "vssa", "nfet_01v8_lvt", 7, 1, "matched to xmp" if finger == 1 else "finger of xmn"))
     for unit in range(1, TAIL_UNITS + 1):
-        out.append(mos(f"xtp{unit}", "sp", "vbn", "vssa", "vssa", "nfet_01v8", 4, 2, "UN, 40 uA in eight" if unit == 1 else "UN unit"))
-    for unit in range(1, TAIL_UNITS + 1):
-        out.append(mos(f"xtn{unit}", "sn", "vbn", "vssa", "vssa", "nfet_01v8", 4, 2, "matched to xtp" if unit == 1 else "UN unit"))
-    out += chain("rs", "sp", [(SOURCE_UNITS, "sn")], f"R_U, R_S of {SOURCE_UNITS:g} sets G_m with the taps")
+        out.append(mos(f"xt{unit}", "tail", "vbn", "vssa", "vssa", "nfet_01v8", 4, 2, "UN, 80 uA in sixteen, area for 1/f" if unit == 1 else "UN unit"))
+    half = SOURCE_UNITS // 2
+    out += chain("rsp", "sp", [(half, "tail")], f"R_U, R_S of {SOURCE_UNITS:g} sets G_m with the taps")
+    out += chain("rsn", "sn", [(half, "tail")], "R_U, other half of R_S")
 
     out += rule("Loads: fixed part and CMFB part")
     for side, node in (("p", "outn"), ("n", "outp")):
@@ -115,14 +120,14 @@ def netlist():
     out += rule("CM loop load")
     out.append("* Stage one drives only C2 in series with stage two's input when amplifying,")
     out.append("* and the CM crossover there would come too near the vcmfb pole.")
-    out.append(capacitor("xclp", "outp", "vssa", 17.3, "0.6 pF, CM crossover near 10 MHz at the lightest load"))
-    out.append(capacitor("xcln", "outn", "vssa", 17.3, "matched to xclp"))
+    out.append(capacitor("xclp", "outp", "vssa", CAP_SIDE, "one unit, CM crossover near 10 MHz at the lightest load"))
+    out.append(capacitor("xcln", "outn", "vssa", CAP_SIDE, "matched to xclp"))
 
     out.append("* The sense node sees R_cm/2 and the tap switches, and that pole falls with")
     out.append("* the code. A capacitor across each string cancels it and loads only the")
     out.append("* differential mode. Bottom plates sit on the outputs.")
-    out.append(capacitor("xcfp", "cm", "outp", 15.8, "0.5 pF, about twice the switch capacitance on cm"))
-    out.append(capacitor("xcfn", "cm", "outn", 15.8, "matched to xcfp"))
+    out.append(capacitor("xcfp", "cm", "outp", CAP_SIDE, "one unit, about twice the switch capacitance on cm"))
+    out.append(capacitor("xcfn", "cm", "outn", CAP_SIDE, "matched to xcfp"))
 
     out += rule("R_cm strings")
     out += string("p", "outp")

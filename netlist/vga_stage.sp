@@ -11,12 +11,16 @@
 *
 * The pair is LVT because its 1/f noise at 100 kHz is a third of the regular
 * device's at the same area, and it leaves the tails more headroom. Its branch
-* is still cut in power-down by the regular tails and loads.
+* is still cut in power-down by the regular tail and loads.
+*
+* One tail of sixteen units sits at the midpoint of R_S, so its noise current
+* is common mode. Split tails made it differential, and it reached the input
+* as i_n R_S/2: 59% of the noise power hot with high-resistance passives.
 
 .subckt vga_stage vdda vssa pd g1 g0 vbn vbp vcmfb gp gn outp outn cm
 
 *-------------------------------------------------------------------------------
-* Input pair and split tails
+* Input pair and tail at the midpoint of R_S
 *-------------------------------------------------------------------------------
 xmp1      outn   gp     sp     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ bias M1 device, W and L, gm 0.6 mS at 40 uA
 xmp2      outn   gp     sp     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ finger of xmp
@@ -26,30 +30,30 @@ xmn1      outp   gn     sn     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.
 xmn2      outp   gn     sn     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ finger of xmn
 xmn3      outp   gn     sn     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ finger of xmn
 xmn4      outp   gn     sn     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ finger of xmn
-xtp1      sp     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN, 40 uA in eight
-xtp2      sp     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
-xtp3      sp     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
-xtp4      sp     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
-xtp5      sp     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
-xtp6      sp     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
-xtp7      sp     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
-xtp8      sp     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
-xtn1      sn     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xtp
-xtn2      sn     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
-xtn3      sn     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
-xtn4      sn     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
-xtn5      sn     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
-xtn6      sn     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
-xtn7      sn     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
-xtn8      sn     vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
-xrs1      sp     rs1    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_S of 8 sets G_m with the taps
-xrs2      rs1    rs2    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_S of 8 sets G_m with the taps
-xrs3      rs2    rs3    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_S of 8 sets G_m with the taps
-xrs4      rs3    rs4    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_S of 8 sets G_m with the taps
-xrs5      rs4    rs5    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_S of 8 sets G_m with the taps
-xrs6      rs5    rs6    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_S of 8 sets G_m with the taps
-xrs7      rs6    rs7    vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_S of 8 sets G_m with the taps
-xrs8      rs7    sn     vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_S of 8 sets G_m with the taps
+xt1       tail   vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN, 80 uA in sixteen, area for 1/f
+xt2       tail   vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
+xt3       tail   vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
+xt4       tail   vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
+xt5       tail   vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
+xt6       tail   vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
+xt7       tail   vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
+xt8       tail   vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
+xt9       tail   vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
+xt10      tail   vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
+xt11      tail   vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
+xt12      tail   vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
+xt13      tail   vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
+xt14      tail   vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
+xt15      tail   vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
+xt16      tail   vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
+xrsp1     sp     rsp1   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_S of 8 sets G_m with the taps
+xrsp2     rsp1   rsp2   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_S of 8 sets G_m with the taps
+xrsp3     rsp2   rsp3   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_S of 8 sets G_m with the taps
+xrsp4     rsp3   tail   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_S of 8 sets G_m with the taps
+xrsn1     sn     rsn1   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, other half of R_S
+xrsn2     rsn1   rsn2   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, other half of R_S
+xrsn3     rsn2   rsn3   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, other half of R_S
+xrsn4     rsn3   tail   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, other half of R_S
 
 *-------------------------------------------------------------------------------
 * Loads: fixed part and CMFB part
@@ -76,12 +80,12 @@ xlcn2     outp   vcmfb  vdda   vdda  sky130_fd_pr__pfet_01v8       w=10 l=1 ad=2
 *-------------------------------------------------------------------------------
 * Stage one drives only C2 in series with stage two's input when amplifying,
 * and the CM crossover there would come too near the vcmfb pole.
-xclp      outp   vssa   sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3                                         $ 0.6 pF, CM crossover near 10 MHz at the lightest load
-xcln      outn   vssa   sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3                                         $ matched to xclp
+xclp      outp   vssa   sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8                                         $ one unit, CM crossover near 10 MHz at the lightest load
+xcln      outn   vssa   sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8                                         $ matched to xclp
 * The sense node sees R_cm/2 and the tap switches, and that pole falls with
 * the code. A capacitor across each string cancels it and loads only the
 * differential mode. Bottom plates sit on the outputs.
-xcfp      cm     outp   sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8                                         $ 0.5 pF, about twice the switch capacitance on cm
+xcfp      cm     outp   sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8                                         $ one unit, about twice the switch capacitance on cm
 xcfn      cm     outn   sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8                                         $ matched to xcfp
 
 *-------------------------------------------------------------------------------
