@@ -71,7 +71,7 @@ Xkf    kf     gf     sf     0      sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as
 .ic v(xzero.m2_drain)=0 v(xzero.src2)=0 v(xzero.rb1)=0 v(xzero.rb2)=0 v(xzero.rb3)=0 v(xzero.rb4)=0
 .ic v(xzero.rb5)=0 v(xzero.rb6)=0 v(xzero.rb7)=0 v(xzero.rb8)=0 v(xzero.rb9)=0 v(xzero.rb10)=0
 .ic v(xzero.rb11)=0 v(xzero.rb12)=0 v(xzero.rb13)=0 v(xzero.rb14)=0 v(xzero.copy)=0 v(xzero.kick)=0
-.ic v(xzero.sense)=0 v(xzero.up_sense)=0 v(xzero.start_src)=0
+.ic v(xzero.sense)=0 v(xzero.up_sense)=0 v(xzero.start_src)=0 v(xzero.m1_drain)=0 v(xzero.m4_drain)=0
 
 * full state
 .ic v(vbnf)={vdd} v(vbpf)={vdd} v(xfull.enable)={vdd} v(xfull.mirror_out)={vdd}
@@ -80,6 +80,7 @@ Xkf    kf     gf     sf     0      sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as
 .ic v(xfull.rb7)={vdd} v(xfull.rb8)={vdd} v(xfull.rb9)={vdd} v(xfull.rb10)={vdd} v(xfull.rb11)={vdd}
 .ic v(xfull.rb12)={vdd} v(xfull.rb13)={vdd} v(xfull.rb14)={vdd} v(xfull.copy)={vdd}
 .ic v(xfull.kick)={vdd} v(xfull.sense)={vdd} v(xfull.up_sense)={vdd} v(xfull.start_src)={vdd}
+.ic v(xfull.m1_drain)={vdd} v(xfull.m4_drain)={vdd}
 
 * reference in its normal state
 .nodeset v(xref.core_gate)=0.69 v(vbpr)=0.5 v(vbnr)=0.69 v(xref.copy)=0.72
@@ -119,10 +120,14 @@ meas tran kick_zero avg i(Vkz) from=2.8u to=3u
 meas tran kick_full avg i(Vkf) from=2.8u to=3u
 
 * figures
-let ran = release_zero gt 0 and release_full gt 0 and settle_zero gt 0 and settle_full gt 0
+* A cell that is not within 1% of the reference with its start-up off by the
+* end of the window has not started, and the whole window is printed as its
+* start-up time, which fails the row.
+let released = release_zero gt 0 and release_full gt 0
+let ran = settle_zero gt 0 and settle_full gt 0
 let settled = err_zero[last] lt 0.01 and err_full[last] lt 0.01 and in_ref gt 1u
 let quiet = abs(kick_zero) lt 0.01*in_ref and abs(kick_full) lt 0.01*in_ref
-if ran and settled and quiet
+if released and ran and settled and quiet
   let bias_start_zero_ns = 1e9*(settle_zero - release_zero)
   let bias_start_full_ns = 1e9*(settle_full - release_full)
   let bias_start_ns = bias_start_zero_ns
@@ -131,7 +136,13 @@ if ran and settled and quiet
   end
   print bias_start_zero_ns bias_start_full_ns bias_start_ns
 else
-  echo start-up not judged: measures ran $&ran settled $&settled start-up off $&quiet
+  if released
+    let bias_start_ns = 1e9*(time[last] - release_zero)
+    echo not started within the window: settled $&settled start-up off $&quiet
+    print bias_start_ns
+  else
+    echo start-up not judged: the power-down release was not found
+  end
 end
 .endc
 

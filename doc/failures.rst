@@ -59,6 +59,72 @@ sense node (R_cm/2 with the tap switches) fell to 55 degrees. A 0.6 pF MIM
 capacitor on each stage output and a 0.5 pF MIM capacitor across each sense
 string raised the worst case to 66.8 degrees (loops bench, schematic).
 
+1.6 Noise hot with high-resistance passives
+-------------------------------------------
+
+With a tail on each side of R_S the tail noise current was differential and
+reached the input as i_n R_S/2. The noise bench gave 40.47 nV/rtHz at ff,
+1.98 V, 85 C with R and C high, against at most 40 (crossing run, schematic).
+One tail of the same sixteen units now sits at the midpoint of R_S, so its
+noise is common mode. The noise bench gives 23.2 nV/rtHz at typical and
+26.7 nV/rtHz at that crossing (``signoff sim`` at each corner, schematic), and
+the project row noise_hot runs the bench at 85 C at every corner.
+
+1.7 Residual offset against the stretch row
+-------------------------------------------
+
+The offset stretch row asks for 0.3 mV as mean plus three sigma of 30 seeds.
+The first cut gave 0.349 mV at typical, and the single tail of section 1.6 gave
+0.326 mV (offset bench, schematic). Two further attempts were aimed at the
+charge that the auto-zero switches inject into C_az, and both were run with 30
+seeds at typical on the schematic.
+
+The attempts and their figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 20 20
+
+   * - attempt
+     - change
+     - offset, 3 sigma
+     - kept
+   * - 1
+     - first cut: 1/0.35 um LVT PMOS and 0.5/0.35 um NMOS a side on 2 pF
+     - 0.349 mV
+     - yes
+   * - 2
+     - half-size LVT PMOS dummies on the gate side, driven by az, to take back
+       the channel charge of the switch as it opens
+     - 0.332 mV
+     - no
+   * - 3
+     - switch area halved against C_az (0.5/0.35 um PMOS, 0.42/0.35 um NMOS),
+       beside the unchanged switch in the same netlist
+     - 0.335 mV against 0.334 mV
+     - no
+
+Neither attempt moved the figure beyond the spread of 30 seeds, so the charge
+injection is not the term that sets it. Nominal runs of the offset bench with one
+deliberate error at a time show why (scratch copies of the netlist, typical,
+no mismatch):
+
+- 1 mV in series with a stage-two gate gives 0.051 mV at the input, a factor
+  of 19.5, which is (1 + A2)·A1 with A1 = A2 ≈ 4 at the 24 dB code;
+- 1 mV in series with a stage-one gate gives 0.0003 mV, because stage two
+  stores stage one's residue;
+- a 20% width error in one of stage two's PMOS switches gives 0.019 mV, far
+  more than the few percent of charge that threshold mismatch of a 0.35 um²
+  device can give;
+- releasing stage two 250 ns after stage one instead of 62.5 ns gives 0.337 mV
+  over 30 seeds, so the release order does not set it either.
+
+The residue is therefore stage two's own offset (about 2 mV sigma from its pair
+and loads) divided by (1 + A2)·A1. Reaching 0.3 mV needs that offset about 15%
+lower, which means larger pair and load devices in both stages, with more
+capacitance on the CM loop and the auto-zero loop. That change is not made, and
+the stretch row stays listed in signoff/pending with its best figure.
+
 2 Bench failures met
 ====================
 

@@ -2,7 +2,13 @@
 * bias_cgm.sp -- constant-gm bias with power-down and start-up
 * ------------------------------------------------------------------------------
 * M1 runs at the current density and length of the stage pair, so the pair's gm
-* follows 1/R_B over process and temperature.
+* follows 1/R_B over process and temperature. M1 and M2 stay regular devices
+* although the pair is LVT. The type difference moves the gain by less than
+* 0.1 dB over the corners, and the LVT cascodes XM3 and XM4 need a threshold
+* below that of the devices they sit on.
+* XM3 and XM4 hold the drains of M1 and M2 near 0.17 V over the corners. Left at
+* vbp, M2's drain followed the supply and moved the gain by 0.5 dB between
+* 1.62 V and 1.98 V.
 * The start-up injects into vbp while vbp - core_gate exceeds the threshold of
 * XU2, which holds only while the core is off. In the normal state that
 * difference lies between -0.4 V and 0.1 V over the corners, so the start-up
@@ -24,11 +30,15 @@ XP2A  vbp        vbp        vdda       vdda  sky130_fd_pr__pfet_01v8   w=4    l=
 XP2B  vbp        vbp        vdda       vdda  sky130_fd_pr__pfet_01v8   w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58  $ UP diode, 5 uA sets vbp
 
 * beta multiplier, K = 4
-XM1   core_gate  core_gate  vssa       vssa  sky130_fd_pr__nfet_01v8   w=7    l=1    ad=2.03   as=2.03   pd=14.58 ps=14.58 $ 10 uA at the pair's density
+XM1   m1_drain   core_gate  vssa       vssa  sky130_fd_pr__nfet_01v8   w=7    l=1    ad=2.03   as=2.03   pd=14.58 ps=14.58 $ 10 uA at the pair's density
 XM2A  m2_drain   core_gate  src2       vssa  sky130_fd_pr__nfet_01v8   w=7    l=1    ad=2.03   as=2.03   pd=14.58 ps=14.58 $ one of four M1 units
 XM2B  m2_drain   core_gate  src2       vssa  sky130_fd_pr__nfet_01v8   w=7    l=1    ad=2.03   as=2.03   pd=14.58 ps=14.58 $ one of four M1 units
 XM2C  m2_drain   core_gate  src2       vssa  sky130_fd_pr__nfet_01v8   w=7    l=1    ad=2.03   as=2.03   pd=14.58 ps=14.58 $ one of four M1 units
 XM2D  m2_drain   core_gate  src2       vssa  sky130_fd_pr__nfet_01v8   w=7    l=1    ad=2.03   as=2.03   pd=14.58 ps=14.58 $ one of four M1 units
+
+* drain cascodes
+XM3   core_gate  core_gate  m1_drain   vssa  sky130_fd_pr__nfet_01v8_lvt w=28   l=0.5  ad=8.12   as=8.12   pd=56.58 ps=56.58 $ wide LVT, leaves M1 0.15 to 0.19 V
+XM4   m4_drain   core_gate  m2_drain   vssa  sky130_fd_pr__nfet_01v8_lvt w=28   l=0.5  ad=8.12   as=8.12   pd=56.58 ps=56.58 $ matched to XM3, same current
 
 * R_B, 15 units for 10 uA
 XRB1  src2       rb1        vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 15 set 10 uA
@@ -49,7 +59,7 @@ XRB15 rb14       vssa       vssa             sky130_fd_pr__res_high_po w=2.85 l=
 
 * core cut-off
 XS1   mirror_out enable     core_gate  vssa  sky130_fd_pr__nfet_01v8   w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  $ 20 mV at ss, long against leakage
-XS2   vbp        enable     m2_drain   vssa  sky130_fd_pr__nfet_01v8   w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  $ mV drop, M2 keeps 0.2 V at ss
+XS2   vbp        enable     m4_drain   vssa  sky130_fd_pr__nfet_01v8   w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  $ mV drop, XM4 keeps 0.1 V at ss
 
 * vbn output
 XP3   copy       vbp        vdda       vdda  sky130_fd_pr__pfet_01v8   w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58  $ UP, 5 uA copy
