@@ -2,13 +2,16 @@
 # Makefile -- build, main frame run and tests of lomar-vga
 # ------------------------------------------------------------------------------
 
-CONFIG  := signoff/lomar_vga.toml
-PYTHON  ?= python3
-FRAME   := build/signoff/frame_typical
+CONFIG    := signoff/lomar_vga.toml
+PYTHON    ?= python3
+FRAME     := build/signoff/frame_typical
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CROSSINGS := $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' crossings/lomar_vga.toml)
+BENCHES   := frame offset loops noise supply startup linearity
 
-.PHONY: all setup rtl netlist frame test signoff pytest clean
+.PHONY: all setup rtl netlist layout frame crossings test signoff pytest clean
 
-all: rtl netlist
+all: rtl netlist layout
 
 # ------------------------------------------------------------------------------
 # Python packages the measurement, plots and tests import
@@ -32,6 +35,14 @@ netlist: netlist/vga_stage.sp
 netlist/vga_stage.sp: netlist/vga_stage.py
 	$(PYTHON) $<
 
+layout: build/layout/vga_slice.gds
+
+build/layout/vga_slice.gds: layout/vga_slice.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vga_slice.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	test -s $@
+
 # ------------------------------------------------------------------------------
 # Main job: the frame bench at typical, and its plot
 # ------------------------------------------------------------------------------
@@ -39,6 +50,20 @@ netlist/vga_stage.sp: netlist/vga_stage.py
 frame: setup all
 	signoff sim $(CONFIG) frame --corner typical --out $(FRAME)
 	PYTHONPATH=python $(PYTHON) -m lomar.plot_frame $(FRAME)/spec/frame/typical/frame.txt doc/frame.png
+
+# ------------------------------------------------------------------------------
+# Crossing corners, outside CI: each bench once at each crossing
+# ------------------------------------------------------------------------------
+
+crossings: $(addprefix crossing-,$(CROSSINGS))
+	PYTHONPATH=python $(PYTHON) -m lomar.crossings build/crossings doc/crossings.rst
+
+crossing-%: all
+	mkdir -p build/crossings
+	for bench in $(BENCHES); do \
+	  signoff sim crossings/lomar_vga.toml $$bench --corner $* --samples 0 --out build/crossings/$*/$$bench \
+	    > build/crossings/$*.$$bench.log 2>&1 || echo "crossing $*: $$bench did not run"; \
+	done
 
 # ------------------------------------------------------------------------------
 # Tests

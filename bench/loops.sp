@@ -7,7 +7,7 @@ lomar-vga loops bench: CMFB and auto-zero loop margins
 * series voltage injection there reads the return ratio. All probes carry no
 * AC except the one being read, so the loads stay those of the real circuit
 * (stage one drives stage two through C2, stage two drives 1 pF).
-* The wire load estimates repeat those of vga_slice.sp.
+* Each leaf's own wiring comes with its extracted netlist.
 
 .include ../netlist/vga_stage.sp
 .include ../netlist/cmfb_ota.sp
@@ -54,12 +54,6 @@ vaz1n s1n a1n dc 0 ac 0
 vcm1  co1 cs1 dc 0 ac 0
 rt1p  a1p o1n 1g noisy=0
 rt1n  a1n o1p 1g noisy=0
-cw1op o1p vssa 20f
-cw1on o1n vssa 20f
-cw1gp a1p vssa 10f
-cw1gn a1n vssa 10f
-cw1cm cs1 vssa 20f
-cw1fb fb1 vssa 10f
 
 *-------------------------------------------------------------------------------
 * Slice two
@@ -72,12 +66,6 @@ vaz2n s2n a2n dc 0 ac 0
 vcm2  co2 cs2 dc 0 ac 0
 rt2p  a2p outn 1g noisy=0
 rt2n  a2n outp 1g noisy=0
-cw2op outp vssa 20f
-cw2on outn vssa 20f
-cw2gp a2p vssa 10f
-cw2gn a2n vssa 10f
-cw2cm cs2 vssa 20f
-cw2fb fb2 vssa 10f
 
 cadp outp vssa 1p
 cadn outn vssa 1p

@@ -13,15 +13,19 @@
 *-------------------------------------------------------------------------------
 * Sense pair and tail
 *-------------------------------------------------------------------------------
-xms   dsen  cm    tail  vssa  sky130_fd_pr__nfet_01v8  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ near weak inversion, low Vgs for headroom at 0.97 V
-xmr   vcmfb vocm  tail  vssa  sky130_fd_pr__nfet_01v8  w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ matched to xms
+xms1  dsen  cm    tail  vssa  sky130_fd_pr__nfet_01v8  w=5  l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two units near weak inversion, low Vgs for headroom at 0.97 V
+xms2  dsen  cm    tail  vssa  sky130_fd_pr__nfet_01v8  w=5  l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit of xms
+xmr1  vcmfb vocm  tail  vssa  sky130_fd_pr__nfet_01v8  w=5  l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matched to xms, common centroid
+xmr2  vcmfb vocm  tail  vssa  sky130_fd_pr__nfet_01v8  w=5  l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit of xmr
 xmt   tail  vbn   vssa  vssa  sky130_fd_pr__nfet_01v8  w=8  l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two UN, 10 uA
 
 *-------------------------------------------------------------------------------
 * Diode loads
 *-------------------------------------------------------------------------------
-xds   dsen  dsen  vdda  vdda  sky130_fd_pr__pfet_01v8  w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58    $ matched to xdr
-xdr   vcmfb vcmfb vdda  vdda  sky130_fd_pr__pfet_01v8  w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58    $ wide for low Vsg, keeps xmr saturated at slow_cold
+xds1  dsen  dsen  vdda  vdda  sky130_fd_pr__pfet_01v8  w=5  l=1   ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matched to xdr, common centroid
+xds2  dsen  dsen  vdda  vdda  sky130_fd_pr__pfet_01v8  w=5  l=1   ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit of xds
+xdr1  vcmfb vcmfb vdda  vdda  sky130_fd_pr__pfet_01v8  w=5  l=1   ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two units wide for low Vsg, keep xmr saturated at slow_cold
+xdr2  vcmfb vcmfb vdda  vdda  sky130_fd_pr__pfet_01v8  w=5  l=1   ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit of xdr
 
 *-------------------------------------------------------------------------------
 * Power-down

@@ -2,8 +2,8 @@
 * vga_slice.sp -- one auto-zeroed gain stage with its CMFB
 *-------------------------------------------------------------------------------
 * The gate nets are ports, for test injection into stage one and for the
-* bench-only gate ties of the small-signal benches. The wire loads are
-* estimates, to be removed once the slice is drawn and extracted.
+* bench-only gate ties of the small-signal benches. The slice is drawn, so its
+* wiring comes from extraction and no wire load is estimated here.
 
 .include vga_stage.sp
 .include cmfb_ota.sp
@@ -14,15 +14,5 @@
 xaz   vdda vssa az inp inn gp gn outn outp                                   az_switch
 xamp  vdda vssa pd g1 g0 vbn vbp vcmfb gp gn outp outn cm                    vga_stage
 xcm   vdda vssa pd cm vocm vbn vcmfb                                         cmfb_ota
-
-*-------------------------------------------------------------------------------
-* Wire load estimates
-*-------------------------------------------------------------------------------
-cwop  outp  vssa  20f  $ estimate
-cwon  outn  vssa  20f  $ estimate
-cwgp  gp    vssa  10f  $ estimate
-cwgn  gn    vssa  10f  $ estimate
-cwcm  cm    vssa  20f  $ estimate
-cwfb  vcmfb vssa  10f  $ estimate
 
 .ends vga_slice
