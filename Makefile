@@ -9,7 +9,7 @@ MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CROSSINGS := $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' crossings/lomar_vga.toml)
 BENCHES   := frame offset loops noise supply startup linearity
 
-.PHONY: all setup rtl netlist layout frame crossings test signoff pytest clean
+.PHONY: all setup rtl netlist layout layout-plot frame crossings test signoff pytest clean
 
 all: rtl netlist layout
 
@@ -42,6 +42,10 @@ build/layout/vga_slice.gds: layout/vga_slice.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/vga_slice.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	test -s $@
+
+# The klayout module lives in the machine's EDA Python, named by PYTHON_EXE
+layout-plot: layout
+	$(PYTHON_EXE) python/lomar/plot_layout.py build/layout/vga_slice.gds doc/vga_slice.png --width 1000 --height 380
 
 # ------------------------------------------------------------------------------
 # Main job: the frame bench at typical, and its plot
