@@ -7,9 +7,10 @@ lomar-vga design review
 
 The plan was reviewed before any circuit was designed. Each finding below was
 fixed in the plan and then in the first cut, and each names the run or test
-that shows it closed. The figures come from the schematic with estimated wire
-loads, from ``signoff run signoff/lomar_vga.toml`` unless the run column names
-a scratch run, and are given at typical (tt, 1.8 V, 27 C) unless stated.
+that shows it closed. The figures are those of the first cut, from the
+schematic with estimated wire loads, from ``signoff run signoff/lomar_vga.toml``
+unless the run column names a scratch run, and are given at typical (tt, 1.8 V,
+27 C) unless stated. Section 3 gives the changes made since.
 
 .. list-table::
    :header-rows: 1
@@ -173,3 +174,88 @@ shortest simulation that shows it.
      - The rule is written in lomar_seq.sv and the case stands in the pending
        list. The auto-zero switches' PMOS wells sit at vdda, so their junctions
        cannot discharge the gates while the outputs are pulled low.
+
+3 Review of the first cut
+=========================
+
+The first cut was reviewed after it met every transistor row on the schematic,
+and each block's shortest bench was run at the crossings of the specification's
+ranges. The findings, their fixes and the runs that answer them are listed
+below. "Extracted" means that the slice's three leaves (vga_stage, cmfb_ota and
+az_switch) were simulated from their drawn layouts with extracted capacitance,
+while bias_cgm and step_div stay schematic. The sign-off run is
+``signoff run signoff/lomar_vga.toml`` on this version.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 6 25 20 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - run
+     - result
+   * - R-1
+     - The noise row fails hot with high-resistance passives (40.47 nV/rtHz
+       at ff, 1.98 V, 85 C, R and C high), because the split tails make their
+       noise differential.
+     - high
+     - One tail of sixteen units at the midpoint of R_S, so its noise is common
+       mode. The project row noise_hot runs the noise bench at 85 C at every
+       corner, which puts high R hot at slow_cold.
+     - noise bench at the crossings; noise_hot in the sign-off run; frame,
+       linearity and offset at slow_cold and at ss, 1.62 V, -20 C, R low.
+     - Met. 26.7 nV/rtHz at the failing crossing (schematic). Extracted:
+       22.4 to 25.1 nV/rtHz over the three corners, noise_hot 27.3 nV/rtHz at
+       its worst. Linearity 0.170% at ss, 1.62 V, -20 C, R low (schematic).
+       The other figures at the crossings are in the crossing document.
+   * - R-2
+     - C_az cannot be drawn as one 31.5 um MIM, ideal estimates sit inside
+       drawn leaves, and step_div's R_D is at no kit width.
+     - medium
+     - One 15.8 um MIM unit for the whole slice: C_az of four units a side in a
+       2 x 4 common-centroid array, the stage's output and sense capacitors one
+       unit each in a 2 x 2 array. The bottom-plate and wire estimates are
+       removed from az_switch and vga_slice. R_D is 1.41 x 12.7 um.
+     - LVS of each drawn leaf and of the slice; frame at typical with only the
+       capacitors changed (scratch run, schematic).
+     - Met. LVS matches for every leaf and for the slice. The capacitor change
+       alone moved the gains by +0.02 dB (5.95 and 23.99 dB at the 6 and 24 dB
+       settings).
+   * - R-3
+     - Once the slice is drawn, the loop benches could silently stay on the
+       schematic.
+     - medium
+     - The models configuration lists the three leaves with their layouts, so
+       each loop still breaks at a cell boundary. The assembled slice with its
+       wiring is judged in its own configuration of kind analog.
+     - loops bench on the extracted leaves at the three corners, beside the
+       schematic at typical and fast_hot.
+     - Met. CMFB margin 67.97 to 72.54 degrees and auto-zero margin 93.19 to
+       96.51 degrees (extracted), against 63.99 and 61.96 degrees CMFB at
+       typical and fast_hot on the schematic.
+   * - R-4
+     - Gain tracks 1/R only to about 0.55 dB at the crossings of process
+       against passives.
+     - medium
+     - Runs of the bias cell with one stage found that gm R_B followed the
+       drain voltage of M2, which sat at vbp and moved with the supply. LVT
+       cascodes hold the drains of M1 and M2 near 0.17 V. Making M1 and M2
+       LVT, the review's candidate, widened the spread, so it is not done.
+     - frame at the four crossings of process against passives and at the
+       three corners, before and after (schematic).
+     - Met. The 6 dB setting spans 5.59 to 6.33 dB at those crossings, against
+       5.34 to 6.44 dB before, and 5.86 to 5.91 dB over the three corners.
+   * - R-5
+     - The offset stretch row misses (0.349 mV against 0.3 mV), and no attempt
+       has aimed at it.
+     - medium
+     - Two attempts aimed at the switches' charge injection (dummy switches,
+       half-size switches) did not move the figure. Runs with one deliberate
+       error each show that stage two's own offset divided by (1 + A2) A1 sets
+       the residue. No change is kept, and the row stays listed.
+     - offset bench, 30 seeds, typical (schematic); nominal runs with one
+       error each.
+     - Not met. Attempts in the failure notes, section 1.7. The best figure
+       stands in signoff/pending.

@@ -125,6 +125,19 @@ lower, which means larger pair and load devices in both stages, with more
 capacitance on the CM loop and the auto-zero loop. That change is not made, and
 the stretch row stays listed in signoff/pending with its best figure.
 
+1.8 Gain moving with the supply
+-------------------------------
+
+At the crossings of process against passives the 6 dB setting read 5.34 dB at
+ss, 1.62 V, -20 C with R low and 6.44 dB at ff, 1.98 V, 85 C with R high (frame
+bench, schematic). Operating-point runs of the bias cell with one stage showed
+that gm R_B of the bias cell followed the drain voltage of M2, which sat at vbp
+and so moved from 0.21 V to 0.70 V with the supply. The pair's device type,
+which differs from M1's, moved the gain by less than 0.1 dB, and making M1 and
+M2 LVT widened the spread. LVT cascodes now hold the drains of M1 and M2 near
+0.17 V. The 6 dB setting reads 5.59 to 6.33 dB at those crossings and 5.86 to
+5.91 dB over the three sign-off corners (frame bench, schematic).
+
 2 Bench failures met
 ====================
 
@@ -143,3 +156,22 @@ section with quit.
 nodes, and .meas results in the netlist are not vectors in .control. The
 benches measure single nodes with the meas command inside .control and take
 the differences there.
+
+2.3 Start-up that never finishes printed nothing
+------------------------------------------------
+
+With the start-up branch left on, the bias current never came within 1% of the
+reference, the settling measure found nothing and the start-up bench printed no
+figure, so the run was void rather than failed. The bench now prints the whole
+window as the start-up time whenever a cell has not settled with its start-up
+off by the end, which fails the row (2999.8 ns at typical with the planted
+fault).
+
+2.4 Gain code changed inside the measuring window
+-------------------------------------------------
+
+The first slice bench changed the gain code 100 ns before each auto-zero, which
+fell inside the previous code's final window, and read stage one at 3.89 dB for
+the 3 dB code. The code now changes as its own auto-zero starts, and stage one
+reads 2.74, 5.73, 8.72 and 11.76 dB at typical (schematic).
+

@@ -1008,8 +1008,21 @@ proc draw_az_switch {} {
     }
     strap [expr {$xpside + $nmos_hx}] $base [expr {$xpside + $nmos_hx}] $top
     strap [expr {$xnside - $nmos_hx}] $base [expr {$xnside - $nmos_hx}] $top
+
+    # The outer ring lines are strapped as well, because they screen the
+    # capacitor columns, gn's being the nearer, from the p-side gates
+    foreach {x sign} [list $xpside -1 $xnside 1] {
+        set xn [expr {$x + $sign * $nmos_hx}]
+        set xp [expr {$x + $sign * $pmos_hx}]
+        strap $xn $base $xn $top
+        strap $xp [expr {$ypmos + $pmos_rb}] $xp [expr {$ypmos + $pmos_rt}]
+    }
     wire m1 [expr {$xpside + $nmos_hx}] $base [expr {$xnside - $nmos_hx}] $base
     wire m1 [expr {$xnside + $nmos_hx}] $base [expr {$xnside + $nmos_hx}] [expr {$rail - 0.1}] 0.3
+
+    # Left of the axis each net takes its partner's pin track
+    set partner {gp gn gn gp dp dn dn dp}
+    set left [dict map {net y} $line {dict get $line [dict get $partner $net]}]
 
     # Transmission gates. The jog at ymid takes up a difference of the two
     # lengths, so both strips stay straight.
@@ -1024,18 +1037,39 @@ proc draw_az_switch {} {
             wire m1 $xb [expr {$ynmos + $nmos_y2}] $xb $ymid
             rect m1 [expr {min($xa, $xb) - 0.115}] [expr {$ymid - 0.115}] \
                 [expr {max($xa, $xb) + 0.115}] [expr {$ymid + 0.115}]
-            set y [dict get $line $net]
+            set y [dict get [expr {$x == $xpside ? $left : $line}] $net]
             via [expr {$y > $ymid ? $xa : $xb}] $y
         }
         via $x [expr {$ypmos + $pmos_gt}] h
         via $x [expr {$ynmos + $nmos_gb}] h
     }
-    foreach {net x} [list gp $xgp gn $xgn dp [expr {$xpside + $nmos_sx}] dn [expr {$xnside - $nmos_sx}]] {
-        set y [dict get $line $net]
-        wire m2 $x $y $width $y
+
+    # Signal tracks, mirrored about the axis. The nets of a pair swap tracks on
+    # the axis, one in metal2 and its partner over it in metal3, so both pass
+    # the same clock wiring over the same lengths. The gp track alone runs on
+    # to its column, 0.8 um further out.
+    set hop 0.5
+    foreach {under over} {gn gp dp dn} {
+        set start [expr {$under eq "gp" ? $xgp : $xgn}]
+        wire m2 $start [dict get $left $under] [expr {$xinv + 0.13}] [dict get $left $under]
+        wire m2 $xinv [dict get $left $under] $xinv [dict get $line $under]
+        wire m2 [expr {$xinv - 0.13}] [dict get $line $under] $width [dict get $line $under]
+
+        set start [expr {$over eq "gp" ? $xgp : $xgn}]
+        set y1 [dict get $left $over]
+        set y2 [dict get $line $over]
+        wire m2 $start $y1 [expr {$xinv - $hop}] $y1
+        wire m2 [expr {$xinv + $hop}] $y2 $width $y2
+        wire m3 [expr {$xinv - $hop - 0.165}] $y1 [expr {$xinv + 0.165}] $y1 0.33
+        wire m3 $xinv [expr {min($y1, $y2) - 0.165}] $xinv [expr {max($y1, $y2) + 0.165}] 0.33
+        wire m3 [expr {$xinv - 0.165}] $y2 [expr {$xinv + $hop + 0.165}] $y2 0.33
+        foreach {x y} [list [expr {$xinv - $hop}] $y1 [expr {$xinv + $hop}] $y2] {
+            rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+            rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+        }
     }
-    via $xgp [dict get $line gp]
-    via $xgn [dict get $line gn]
+    via $xgp [dict get $left gp]
+    via $xgn [dict get $left gn]
 
     # Local inverter
     set azb [expr {$ypmos + $pmos_gt}]
@@ -1045,7 +1079,6 @@ proc draw_az_switch {} {
     place azsw_invp $xinv $yinvp
     place azsw_invn $xinv $yinvn
     wire m1 [expr {$xinv - $invp_sx}] [expr {$yinvp + $invp_y2}] [expr {$xinv - $invp_sx}] $vdda
-    wire m1 [expr {$xinv + $invp_sx}] [expr {$yinvn + $invn_y2}] [expr {$xinv + $invp_sx}] $azb
     wire m1 [expr {$xinv - $invn_sx}] [expr {$yinvn + $invn_yc}] \
         [expr {$xpside + $nmos_hx}] [expr {$yinvn + $invn_yc}]
     wire poly $xinv [expr {$yinvn + $invn_y2}] $xinv [expr {$yinvp + $invp_y1}] \
@@ -1054,7 +1087,26 @@ proc draw_az_switch {} {
     via $xinv $az h
     wire m2 $xpside $azb $xnside $azb
     wire m2 $xpside $az $xnside $az
-    wire m2 $xinv $az $xinv 0
+
+    # azb crosses the tracks beside the n-side ring, clear of the axis where
+    # the tracks swap
+    set xazb [expr {$xnside - $nmos_hx - 0.4}]
+    set yn [expr {$yinvn + $invn_yc}]
+    set yp [expr {$yinvp + $invp_yc}]
+    foreach y [list $yn $yp] {
+        wire m1 [expr {$xinv + $invp_sx}] $y [expr {$xazb + 0.115}] $y
+    }
+    wire m1 $xazb $yn $xazb $yp
+    wire m1 [expr {$xinv + $invp_sx}] $yp [expr {$xinv + $invp_sx}] $azb
+
+    # az runs down the right margin and back along the bottom edge, because
+    # on the axis it would couple more to gn's column than to gp's
+    set xaz [expr {$width - 0.4}]
+    set yaz [expr {$base - 0.6}]
+    wire m2 $xinv $az $xinv [expr {$yaz - 0.13}]
+    wire m2 [expr {$xinv - 0.13}] $yaz [expr {$xaz + 0.13}] $yaz
+    wire m2 $xaz $yaz $xaz 0.12
+    wire m2 [expr {$xinv - 0.13}] 0.25 [expr {$xaz + 0.13}] 0.25
 
     # Ports, in the subcircuit's order
     pin vdda m1 0 $vdda $width $height
