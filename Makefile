@@ -62,8 +62,13 @@ frame: setup all
 crossings: $(addprefix crossing-,$(CROSSINGS))
 	PYTHONPATH=python $(PYTHON) -m lomar.crossings build/crossings doc/crossings.rst
 
-crossing-%: all
+build/crossings/version.txt: all
+	rm -rf build/crossings
 	mkdir -p build/crossings
+	{ git log -1 --format='%h of %cd' --date='format:%Y-%m-%d %H:%M'; \
+	  git diff --quiet HEAD -- netlist layout bench || echo 'with uncommitted changes to the circuit'; } | paste -sd' ' > $@
+
+crossing-%: build/crossings/version.txt
 	for bench in $(BENCHES); do \
 	  signoff sim crossings/lomar_vga.toml $$bench --corner $* --samples 0 --out build/crossings/$*/$$bench \
 	    > build/crossings/$*.$$bench.log 2>&1 || echo "crossing $*: $$bench did not run"; \

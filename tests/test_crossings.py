@@ -58,3 +58,13 @@ def test_garbled_value_fails(tmp_path):
 def test_no_runs_fails(tmp_path):
     with pytest.raises(crossings.TableError, match="no crossing runs"):
         crossings.table(tmp_path, ["hot"], ROWS)
+
+
+def test_design_version_is_read_from_the_runs(tmp_path):
+    (tmp_path / "version.txt").write_text("abc1234 of 2026-01-02 03:04\n")
+    assert crossings.design_version(tmp_path) == "abc1234 of 2026-01-02 03:04"
+
+
+def test_missing_design_version_fails(tmp_path):
+    with pytest.raises(crossings.TableError, match="no version.txt"):
+        crossings.design_version(tmp_path)

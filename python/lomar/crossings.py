@@ -9,7 +9,6 @@ A figure that is missing from a run is written as 'no value', never left out."""
 
 import argparse
 import csv
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -17,10 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 CONFIGS = (ROOT / "signoff" / "lomar_vga.limits.toml", ROOT / "signoff" / "lomar_vga.toml")
 CORNERS_FILE = ROOT / "crossings" / "lomar_vga.toml"
-SKIPPED_ROWS = {
-    "offset": "mismatch rows need 30 seeds, and the crossings run the nominal circuit",
-    "offset_stretch": "mismatch rows need 30 seeds, and the crossings run the nominal circuit",
-}
+SKIPPED_ROWS = {"offset", "offset_stretch"}
 
 
 class TableError(Exception):
@@ -83,13 +79,12 @@ def worst(spec, values):
     return max(values, key=lambda value: abs(value - middle))
 
 
-def design_version():
-    def git(*args):
-        return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-
-    commit = git("log", "-1", "--format=%h of %cd", "--date=format:%Y-%m-%d %H:%M")
-    dirty = git("status", "--porcelain", "--untracked-files=no", "netlist", "layout", "bench")
-    return commit + (", with uncommitted changes to the circuit" if dirty else "")
+def design_version(runs):
+    """The design the runs were made on, as make crossings recorded it."""
+    path = runs / "version.txt"
+    if not path.is_file():
+        raise TableError(f"no version.txt in {runs}")
+    return path.read_text().strip()
 
 
 def table(runs, corners, rows):
@@ -131,11 +126,12 @@ def render(lines, corners, version, runs):
         "Each bench of the amplifier was run once, nominal and without mismatch, at the",
         "crossings that the specification's ranges of process, passives, supply and",
         "temperature allow, with ``signoff sim crossings/lomar_vga.toml BENCH --corner",
-        f"CORNER`` (``make crossings``, run folders under ``{runs.relative_to(ROOT)}``). The",
-        f"design is commit {version}. Figures come from the netlists that the sign-off",
-        "configuration names, so the drawn leaves are extracted and the rest is",
-        "schematic. A figure outside its limit is marked (miss). A limit that the",
-        "specification states at named corners is printed with them and not marked.",
+        f"CORNER`` (``make crossings``, run folders under ``{runs.relative_to(ROOT)}``).",
+        f"The design is commit {version}.",
+        "Figures come from the netlists that the sign-off configuration names, so the",
+        "drawn leaves are extracted and the rest is schematic. A figure outside its",
+        "limit is marked (miss). A limit that the specification states at named",
+        "corners is printed with them and not marked.",
         "",
         "The corners are listed below.",
         "",
@@ -166,10 +162,11 @@ def main(argv=None):
     corners = load_corners()
     try:
         lines = table(args.runs.resolve(), corners, load_rows())
+        version = design_version(args.runs.resolve())
     except TableError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
-    args.output.write_text(render(lines, corners, design_version(), args.runs.resolve()))
+    args.output.write_text(render(lines, corners, version, args.runs.resolve()))
     print(f"crossings: {len(lines)} rows at {len(corners)} corners written to {args.output}")
     return 0
 
