@@ -206,10 +206,12 @@ while bias_cgm and step_div stay schematic. The sign-off run is
        corner, which puts high R hot at slow_cold.
      - noise bench at the crossings; noise_hot in the sign-off run; frame,
        linearity and offset at slow_cold and at ss, 1.62 V, -20 C, R low.
-     - Met. 26.7 nV/rtHz at the failing crossing (schematic). Extracted:
+     - Met. 26.7 nV/rtHz at the failing crossing on the schematic, and
+       27.2 nV/rtHz there with the leaves extracted (make crossings). Extracted:
        22.4 to 25.1 nV/rtHz over the three corners, noise_hot 27.3 nV/rtHz at
-       its worst. Linearity 0.170% at ss, 1.62 V, -20 C, R low (schematic).
-       The other figures at the crossings are in the crossing document.
+       its worst. At ss, 1.62 V, -20 C, R low the frames, linearity (0.149%)
+       and output common mode (7.6 mV) hold, extracted. The crossing table has
+       every figure.
    * - R-2
      - C_az cannot be drawn as one 31.5 um MIM, ideal estimates sit inside
        drawn leaves, and step_div's R_D is at no kit width.
@@ -245,8 +247,10 @@ while bias_cgm and step_div stay schematic. The sign-off run is
        LVT, the review's candidate, widened the spread, so it is not done.
      - frame at the four crossings of process against passives and at the
        three corners, before and after (schematic).
-     - Met. The 6 dB setting spans 5.59 to 6.33 dB at those crossings, against
-       5.34 to 6.44 dB before, and 5.86 to 5.91 dB over the three corners.
+     - Met. On the schematic the 6 dB setting spans 5.59 to 6.33 dB at those
+       crossings, against 5.34 to 6.44 dB before, and 5.86 to 5.91 dB over the
+       three corners. With the leaves extracted it spans 5.26 to 6.04 dB at
+       those crossings (make crossings).
    * - R-5
      - The offset stretch row misses (0.349 mV against 0.3 mV), and no attempt
        has aimed at it.

@@ -5,11 +5,12 @@ lomar-vga design failures
 1 Design failures met
 =====================
 
-Each failure below was seen in a simulation of the first cut, at the typical
-corner unless it says otherwise. Every figure comes from the schematic with
-estimated wire loads, in the bench named beside it (``signoff sim`` at typical
-while the design moved, ``signoff run`` for the final ones). The entries are in
-the order in which they were met.
+Each failure below was seen in a simulation, at the typical corner unless it
+says otherwise, in the bench named beside it (``signoff sim`` while the design
+moved, ``signoff run`` for the final figures). Sections 1.1 to 1.5 were met in
+the first cut, on the schematic with estimated wire loads. Later sections say
+whether a figure comes from the schematic or from the drawn leaves, extracted.
+The entries are in the order in which they were met.
 
 1.1 Loads short of the tail current
 -----------------------------------
@@ -125,6 +126,12 @@ lower, which means larger pair and load devices in both stages, with more
 capacitance on the CM loop and the auto-zero loop. That change is not made, and
 the stretch row stays listed in signoff/pending with its best figure.
 
+With the slice's leaves drawn and extracted, the sign-off run gives 0.382 mV at
+typical and 0.390 mV at fast_hot, with a sigma of 0.126 mV against 0.105 to
+0.112 mV on the schematic. The extracted netlists hold the dummy devices as
+well, so the 30 seeds draw different mismatch for the same devices, and that
+difference lies within the spread that 30 seeds allow.
+
 1.8 Gain moving with the supply
 -------------------------------
 
@@ -137,6 +144,23 @@ which differs from M1's, moved the gain by less than 0.1 dB, and making M1 and
 M2 LVT widened the spread. LVT cascodes now hold the drains of M1 and M2 near
 0.17 V. The 6 dB setting reads 5.59 to 6.33 dB at those crossings and 5.86 to
 5.91 dB over the three sign-off corners (frame bench, schematic).
+
+1.9 Clock coupled unequally into the stored gates
+-------------------------------------------------
+
+The first drawing of az_switch ran its gate and drain tracks at four different
+heights past the switch clock lines. Extraction gave 0.223 fF from azb to gp
+against 0.083 fF to gn, and 0.034 fF from az to gp against 0.056 fF to gn. When
+stage two leaves auto-zero, the difference puts about 0.29 fC of differential
+charge on its 2 pF gates, and the offset bench read a systematic 0.075 mV at
+typical (nominal, extracted leaves), which raised the sign-off run's offset to
+0.462 to 0.475 mV. Runs with each leaf extracted alone, and then with only the
+two clock couplings made equal in the extracted netlist, gave 0.0717 mV and
+-0.0035 mV, which placed the cause. The gate and drain tracks now swap places
+on the inverter's axis, so both gates pass the clock lines over the same
+lengths, and guard-ring straps screen the capacitor columns. The couplings are
+now 0.158 and 0.166 fF to azb and 0.026 and 0.031 fF to az, and the nominal
+offset is -0.006 mV at every corner (offset bench, extracted).
 
 2 Bench failures met
 ====================
