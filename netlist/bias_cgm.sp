@@ -9,6 +9,8 @@
 * XM3 and XM4 hold the drains of M1 and M2 near 0.17 V over the corners. Left at
 * vbp, M2's drain followed the supply and moved the gain by 0.5 dB between
 * 1.62 V and 1.98 V.
+* They are LVT devices in the core's branches, which the regular XS1 and XS2
+* still cut in power-down.
 * The start-up injects into vbp while vbp - core_gate exceeds the threshold of
 * XU2, which holds only while the core is off. In the normal state that
 * difference lies between -0.4 V and 0.1 V over the corners, so the start-up

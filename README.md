@@ -93,7 +93,8 @@ typical. Extraction lowers each stage's gain by about 0.15 dB against the
 schematic, mostly through the gate wiring's capacitance against C_az, so the
 whole amplifier reads about 0.3 dB below its schematic figures.
 
-`doc/frame.png` shows the four frames at typical. The review of the plan and
+`doc/frame.png` shows the four frames at typical, with the leaves extracted
+(`make frame`). The review of the plan and
 of the first cut, with the runs that answer them, is in
 `doc/design_review.rst`, the crossing corners are in `doc/crossings.rst`, and
 the failures met on the way are in `doc/failures.rst`.
