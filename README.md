@@ -89,9 +89,9 @@ from 3, 6, 9 and 12 dB).
 | stage_gain | at most 1.5 dB | 0.43 dB | 0.41 dB | 0.48 dB | met | slice |
 
 Stage one alone gives 2.60, 5.59, 8.57 and 11.61 dB at the four codes at
-typical. Extraction lowers each stage's gain by about 0.15 dB against the
-schematic, mostly through the gate wiring's capacitance against C_az, so the
-whole amplifier reads about 0.3 dB below its schematic figures.
+typical. The whole amplifier with its leaves extracted reads about 0.3 dB below
+its schematic (frame bench at typical, 5.59 against 5.91 dB at the 6 dB
+setting). The cause of that shift has not been isolated.
 
 `doc/frame.png` shows the four frames at typical, with the leaves extracted
 (`make frame`). The review of the plan and
