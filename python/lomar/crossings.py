@@ -32,11 +32,12 @@ def load_rows():
 
 
 def load_corners():
-    return [corner["name"] for corner in tomllib.loads(CORNERS_FILE.read_text())["corner"]]
+    """Crossing corners by name, each with its process, supply, temperature and passives."""
+    return {corner["name"]: corner for corner in tomllib.loads(CORNERS_FILE.read_text())["corner"]}
 
 
 def read_values(folder):
-    """Worst value of every row in one run folder, keyed by row name."""
+    """Every value of every row in one run folder, keyed by row name."""
     path = folder / "spec" / "values.csv"
     if not path.is_file():
         raise TableError(f"no values.csv in {folder}")
@@ -141,9 +142,7 @@ def render(lines, corners, version, runs):
         "   * - corner",
         "     - process, supply, temperature, passives",
     ]
-    details = {corner["name"]: corner for corner in tomllib.loads(CORNERS_FILE.read_text())["corner"]}
-    for corner in corners:
-        detail = details[corner]
+    for corner, detail in corners.items():
         out += [f"   * - {corner}", f"     - {detail['process']}, {detail['vdd']} V, {detail['temp']} C, R and C {detail['res']}"]
     out += ["", "The figures at each crossing are given below.", "", ".. list-table::", "   :header-rows: 1", "", "   * - row", "     - limit"]
     out += [f"     - {corner}" for corner in corners]
@@ -161,7 +160,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     corners = load_corners()
     try:
-        lines = table(args.runs.resolve(), corners, load_rows())
+        lines = table(args.runs.resolve(), list(corners), load_rows())
         version = design_version(args.runs.resolve())
     except TableError as error:
         print(f"crossings: {error}", file=sys.stderr)
