@@ -1201,9 +1201,9 @@ proc draw_vga_slice {azsize stagesize otasize} {
     # Ports, in the subcircuit's order
     pin vdda m1 $xvdda [expr {$stageheight - 1.0}] [expr {$xvdda + 0.5}] $stageheight
     pin vssa m1 0 0 $width 1.0
-    foreach {net x} [list pd [expr {$xstage + 4.5}] az [dict get $az az] \
-                         g1 [expr {$xstage + 103.3}] g0 [expr {$xstage + 103.9}] \
-                         vbn [expr {$xstage + 55.5}] vbp [expr {$xstage + 124.9}] \
+    foreach {net x} [list pd [expr {$xstage + [dict get $stage pd]}] az [dict get $az az] \
+                         g1 [expr {$xstage + [dict get $stage g1]}] g0 [expr {$xstage + [dict get $stage g0]}] \
+                         vbn [expr {$xstage + [dict get $stage vbn]}] vbp [expr {$xstage + [dict get $stage vbp]}] \
                          vocm [expr {$xota + [dict get $ota vocm]}]] {
         pin $net m2 [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] [expr {$bottom + 0.5}]
     }
