@@ -9,7 +9,11 @@ MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CROSSINGS := $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' crossings/lomar_vga.toml)
 BENCHES   := frame offset loops noise supply startup linearity
 
-.PHONY: all setup rtl netlist layout layout-plot frame crossings test signoff pytest clean
+LONG      := longruns/lomar_vga.toml
+VERSION    = { git log -1 --format='%h of %cd' --date='format:%Y-%m-%d %H:%M'; \
+	       git diff --quiet HEAD -- netlist layout bench rtl flow || echo 'with uncommitted changes'; } | paste -sd' '
+
+.PHONY: all setup rtl netlist layout layout-plot frame crossings droop teststep datasheet test signoff pytest clean
 
 all: rtl netlist layout
 
@@ -75,6 +79,26 @@ crossing-%: build/crossings/version.txt
 	done
 
 # ------------------------------------------------------------------------------
+# Records too long for CI, each beside the model at the same corner
+# ------------------------------------------------------------------------------
+
+droop: all
+	rm -rf build/droop
+	mkdir -p build/droop
+	$(VERSION) > build/droop/version.txt
+	signoff sim $(LONG) droop --corner fast_hot --out build/droop/droop
+	signoff sim $(CONFIG) model --corner fast_hot --out build/droop/model
+	PYTHONPATH=python $(PYTHON) -m lomar.droop build/droop/droop/spec/droop/fast_hot/run.log \
+	  build/droop/model/spec/model/fast_hot/parameters.json build/droop/version.txt doc/droop.rst
+
+# ------------------------------------------------------------------------------
+# Datasheet from the last sign-off runs (make signoff first)
+# ------------------------------------------------------------------------------
+
+datasheet:
+	PYTHONPATH=python $(PYTHON) -m lomar.datasheet --runs build/signoff --doc doc --readme README.md
+
+# ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
 
@@ -85,6 +109,8 @@ pytest:
 
 signoff:
 	@echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep .
+	mkdir -p build/signoff
+	$(VERSION) > build/signoff/version.txt
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
