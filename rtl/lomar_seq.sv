@@ -1,11 +1,16 @@
 // -----------------------------------------------------------------------------
 // lomar_seq.sv -- wake-up and auto-zero sequencer
 // -----------------------------------------------------------------------------
-// The test modes are not built yet. tm_az_bypass, tm_hold and tm_step are
-// ignored, and tst_en and tst_step stay 0. When bypass is built it must be
-// latched at frame start, pd must stay low while tm_az_bypass is high as wake
-// falls, and the record that an auto-zero frame has run must be cleared
-// whenever pd rises. A bypass frame without stored charge then keeps valid low.
+// tm_az_bypass and tm_step are latched at cycle 0 with gain_sel. A bypass frame
+// keeps az1 and az2 low and runs on the charge of the last auto-zero. That
+// charge is recorded as az2 falls at AZ2_END of a normal frame, and the record
+// is cleared by reset and whenever pd rises. A bypass frame without it keeps
+// valid low. If tm_az_bypass is high as the synchronised wake falls, pd stays
+// low until tm_az_bypass is seen low, so the stored charge is not disturbed by
+// power-down. A tm_step frame holds tst_en high and raises tst_step at LED_ON
+// in place of led_en. While the synchronised tm_hold is high during a frame,
+// the counter and every output are held. A frame still starts at cycle 0 under
+// tm_hold and holds there, and wake low still ends it.
 
 `timescale 1ns/1ps
 
@@ -36,70 +41,92 @@ module lomar_seq #(
     localparam int CW = $clog2(VALID_ON + 1);
 
     // ---------------------------------------------------------------------
-    // wake synchroniser, two flops
+    // wake and tm_hold synchronisers, two flops each
     // ---------------------------------------------------------------------
 
     logic wake_m, wake_s;
+    logic hold_m, hold_s;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             wake_m <= 1'b0;
             wake_s <= 1'b0;
+            hold_m <= 1'b0;
+            hold_s <= 1'b0;
         end else begin
             wake_m <= wake;
             wake_s <= wake_m;
+            hold_m <= tm_hold;
+            hold_s <= hold_m;
         end
     end
 
     // ---------------------------------------------------------------------
     // Frame counter and registered outputs
     // ---------------------------------------------------------------------
+    // tm_az_bypass and tm_step are static tester pins and are sampled
+    // without a synchroniser, as gain_sel is.
 
-    logic          run;    // a frame is in progress
-    logic [CW-1:0] cnt;    // cycle number within the frame
-    logic [CW-1:0] nxt;    // cycle number at the next edge, held at VALID_ON
+    logic          run;       // a frame is in progress
+    logic          bypass;    // tm_az_bypass latched at cycle 0
+    logic          step;      // tm_step latched at cycle 0
+    logic          az_done;   // an auto-zero frame has run since pd last rose
+    logic [CW-1:0] cnt;       // cycle number within the frame
+    logic [CW-1:0] nxt;       // cycle number at the next edge, held at VALID_ON
 
     assign nxt = (cnt == CW'(VALID_ON)) ? cnt : cnt + 1'b1;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            run    <= 1'b0;
-            cnt    <= '0;
-            pd     <= 1'b1;
-            az1    <= 1'b0;
-            az2    <= 1'b0;
-            g      <= 2'b00;
-            led_en <= 1'b0;
-            valid  <= 1'b0;
+            run      <= 1'b0;
+            bypass   <= 1'b0;
+            step     <= 1'b0;
+            az_done  <= 1'b0;
+            cnt      <= '0;
+            pd       <= 1'b1;
+            az1      <= 1'b0;
+            az2      <= 1'b0;
+            g        <= 2'b00;
+            tst_en   <= 1'b0;
+            tst_step <= 1'b0;
+            led_en   <= 1'b0;
+            valid    <= 1'b0;
         end else if (!wake_s) begin
             // idle, or the end of a frame
-            run    <= 1'b0;
-            cnt    <= '0;
-            pd     <= 1'b1;
-            az1    <= 1'b0;
-            az2    <= 1'b0;
-            led_en <= 1'b0;
-            valid  <= 1'b0;
+            run      <= 1'b0;
+            cnt      <= '0;
+            pd       <= pd | !tm_az_bypass;
+            az_done  <= az_done & tm_az_bypass;
+            az1      <= 1'b0;
+            az2      <= 1'b0;
+            tst_en   <= 1'b0;
+            tst_step <= 1'b0;
+            led_en   <= 1'b0;
+            valid    <= 1'b0;
         end else if (!run) begin
             // cycle 0
-            run    <= 1'b1;
-            cnt    <= '0;
-            pd     <= 1'b0;
-            az1    <= 1'b1;
-            az2    <= 1'b1;
-            g      <= gain_sel;
-            led_en <= 1'b0;
-            valid  <= 1'b0;
-        end else begin
-            cnt    <= nxt;
-            az1    <= (nxt < CW'(AZ1_END));
-            az2    <= (nxt < CW'(AZ2_END));
-            led_en <= (nxt >= CW'(LED_ON));
-            valid  <= (nxt >= CW'(VALID_ON));
+            run      <= 1'b1;
+            bypass   <= tm_az_bypass;
+            step     <= tm_step;
+            cnt      <= '0;
+            pd       <= 1'b0;
+            az1      <= !tm_az_bypass;
+            az2      <= !tm_az_bypass;
+            g        <= gain_sel;
+            tst_en   <= tm_step;
+            tst_step <= 1'b0;
+            led_en   <= 1'b0;
+            valid    <= 1'b0;
+        end else if (!hold_s) begin
+            cnt      <= nxt;
+            az1      <= !bypass && (nxt < CW'(AZ1_END));
+            az2      <= !bypass && (nxt < CW'(AZ2_END));
+            tst_step <= step && (nxt >= CW'(LED_ON));
+            led_en   <= !step && (nxt >= CW'(LED_ON));
+            valid    <= (!bypass || az_done) && (nxt >= CW'(VALID_ON));
+            if (!bypass && nxt == CW'(AZ2_END))
+                az_done <= 1'b1;
         end
     end
-
-    assign tst_en   = 1'b0;
-    assign tst_step = 1'b0;
 
 endmodule
