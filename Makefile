@@ -11,7 +11,7 @@ BENCHES   := frame offset loops noise supply startup linearity
 
 LONG      := longruns/lomar_vga.toml
 VERSION    = { git log -1 --format='%h of %cd' --date='format:%Y-%m-%d %H:%M'; \
-	       git diff --quiet HEAD -- netlist layout bench rtl flow || echo 'with uncommitted changes'; } | paste -sd' '
+	       git diff --quiet HEAD -- netlist layout bench rtl flow python signoff || echo 'with uncommitted changes'; } | paste -sd' '
 
 .PHONY: all setup rtl netlist layout layout-plot frame crossings droop teststep datasheet test signoff pytest clean
 
@@ -22,7 +22,7 @@ all: rtl netlist layout
 # ------------------------------------------------------------------------------
 
 setup:
-	$(PYTHON) -m pip install --no-cache-dir -q pytest matplotlib numpy
+	$(PYTHON) -m pip install --no-cache-dir -q pytest matplotlib numpy pillow
 
 # ------------------------------------------------------------------------------
 # Build from source

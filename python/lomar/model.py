@@ -251,7 +251,7 @@ def noise_fit(record):
 
 def noise_density(record, frequency):
     white, corner = noise_fit(record)
-    return math.sqrt(white * (1 + corner / np.asarray(frequency, dtype=float)))
+    return np.sqrt(white * (1 + corner / np.asarray(frequency, dtype=float)))
 
 
 def amplifying_noise(record):

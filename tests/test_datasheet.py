@@ -1,0 +1,351 @@
+# ------------------------------------------------------------------------------
+# test_datasheet.py -- characteristics table and plots on synthetic runs
+# ------------------------------------------------------------------------------
+
+import itertools
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from cases import model_record
+from lomar import datasheet
+from lomar.datasheet import CORNERS, DatasheetError, Row, Value
+
+CASE = Path(__file__).resolve().parent / "cases" / "datasheet"
+TEMPERATURES = {"typical": 27.0, "slow_cold": -20.0, "fast_hot": 85.0}
+README = f"""# project
+
+## 1 Results
+
+{datasheet.BEGIN}
+old table
+{datasheet.END}
+
+## 2 Use
+"""
+
+
+@pytest.fixture
+def runs(tmp_path):
+    """The case's runs with a model record at each corner."""
+    folder = tmp_path / "runs"
+    shutil.copytree(CASE / "runs", folder)
+    for corner in CORNERS:
+        record = model_record.record()
+        record["corner"] = {"name": corner, "vdd": 1.8, "temp": TEMPERATURES[corner]}
+        path = folder / "lomar_vga" / "spec" / "model" / corner / "parameters.json"
+        path.parent.mkdir(parents=True)
+        path.write_text(json.dumps(record))
+    return folder
+
+
+def sheet(runs):
+    return datasheet.characteristics(CASE, runs)
+
+
+def item(found, name):
+    return next(entry for entry in found.items if entry.row.name == name)
+
+
+def run_main(tmp_path, runs, readme=README):
+    (tmp_path / "README.md").write_text(readme)
+    return datasheet.main(["--runs", str(runs), "--doc", str(tmp_path / "doc"),
+                           "--readme", str(tmp_path / "README.md"), "--root", str(CASE)])
+
+
+def values_file(runs):
+    return runs / "lomar_vga" / "spec" / "values.csv"
+
+
+# ------------------------------------------------------------------------------
+# Min, typical and max
+# ------------------------------------------------------------------------------
+
+def test_known_numbers(runs):
+    found = sheet(runs)
+    for name, low, typical, high in (("gain_6db", 5.8, 6.2, 6.4), ("gain_12db", 11.9, 12.1, 12.3),
+                                     ("gain_18db", 17.7, 18.0, 18.2), ("gain_24db", 23.2, 24.1, 24.4),
+                                     ("noise_hot", 25.0, 26.0, 27.0), ("stage_gain", 0.3, 0.4, 0.5)):
+        entry = item(found, name)
+        assert (entry.low, entry.typical, entry.high) == (low, [typical], high), name
+
+
+def test_offset_bounds(runs):
+    entry = item(sheet(runs), "offset")
+    assert entry.low == -0.55 and entry.high == 0.65
+    assert entry.typical == [-0.25, 0.35]
+    assert datasheet.cells(entry)[1:4] == ["-0.550", "-0.250 to 0.350", "0.650"]
+
+
+@pytest.mark.parametrize("order", list(itertools.permutations([1.0, 2.0, 3.0])))
+def test_extremes_in_every_order(order):
+    row = Row("lomar_vga", "probe", "bench.figure", maximum=10.0, unit="V")
+    values = [Value(corner, value, "schematic", corner) for corner, value in zip(CORNERS, order)]
+    entry = datasheet.characterise(row, values, [])
+    assert (entry.low, entry.high, entry.typical) == (1.0, 3.0, [order[0]])
+    assert entry.status == "met"
+
+
+@pytest.mark.parametrize("lower_first", [True, False])
+def test_offset_bounds_in_either_order(lower_first):
+    row = Row("lomar_vga", "offset", "offset.offset_mv", -1.0, 1.0, "mV", statistic="3sigma")
+    bounds = {"typical": (-0.2, 0.3), "slow_cold": (-0.7, 0.1), "fast_hot": (-0.1, 0.8)}
+    values = [Value(corner, value, "schematic", f"{corner}, 3sigma of 30 samples")
+              for corner, pair in bounds.items() for value in (pair if lower_first else pair[::-1])]
+    entry = datasheet.characterise(row, values, [])
+    assert (entry.low, entry.high, entry.typical) == (-0.7, 0.8, [-0.2, 0.3])
+
+
+@pytest.mark.parametrize("value, status", [(-0.5, "met"), (0.5, "met"), (1.2, "missed"), (-1.2, "missed")])
+def test_range_limit_on_both_sides(value, status):
+    row = Row("lomar_vga", "probe", "bench.figure", -1.0, 1.0, "V")
+    values = [Value(corner, value, "schematic", corner) for corner in CORNERS]
+    assert datasheet.characterise(row, values, []).status == status
+
+
+# ------------------------------------------------------------------------------
+# Status, source and rows not run
+# ------------------------------------------------------------------------------
+
+def test_status_words(runs):
+    found = sheet(runs)
+    expected = {
+        "gain_6db":       "met",
+        "wakeup":         "missed, pending",
+        "offset":         "met",
+        "offset_stretch": "stretch missed",
+        "noise":          "missed",
+        "cmfb_pm":        "not run at slow_cold",
+        "idd_active":     "met",
+        "idd_pd":         "met",
+        "linearity":      "met",
+        "model_gain":     "pending",
+        "logic_bench":    "not run",
+        "noise_hot":      "met",
+        "stage_gain":     "met",
+    }
+    assert {name: item(found, name).status for name in expected} == expected
+
+
+def test_sources(runs):
+    found = sheet(runs)
+    assert item(found, "gain_6db").source == "schematic"
+    assert item(found, "stage_gain").source == "extracted"
+    assert item(found, "model_gain").source == "-"
+
+    with values_file(runs).open("a") as handle:
+        handle.write("model_gain,typical,0.01,dB,schematic\n"
+                     "model_gain,slow_cold,0.02,dB,schematic\n"
+                     "model_gain,fast_hot,0.03,dB,schematic\n")
+    assert item(sheet(runs), "model_gain").source == "model against schematic"
+
+
+def test_every_row_in_order(runs):
+    found = sheet(runs)
+    names = [entry.row.name for entry in found.items]
+    assert names == ["wakeup", "gain_6db", "gain_12db", "gain_18db", "gain_24db", "offset", "offset_stretch",
+                     "noise", "cmfb_pm", "idd_active", "idd_pd", "linearity", "model_gain", "logic_bench",
+                     "noise_hot", "stage_gain"]
+    assert found.names == ["lomar_vga", "vga_slice"]
+
+
+def test_row_not_run_is_listed(runs):
+    found = sheet(runs)
+    for text in (datasheet.render_rst(found), datasheet.render_markdown(found)):
+        assert "Sequencer bench against its reference model" in text
+    assert datasheet.cells(item(found, "logic_bench"))[1:4] == ["not run"] * 3
+    markdown = datasheet.render_markdown(found)
+    line = next(line for line in markdown.splitlines() if line.startswith("| Sequencer bench"))
+    assert line.count("| not run ") == 4
+
+
+def test_missing_corner_is_shown(runs):
+    text = values_file(runs).read_text().replace("gain_6db,typical,6.2,dB,schematic\n", "")
+    values_file(runs).write_text(text)
+    entry = item(sheet(runs), "gain_6db")
+    assert entry.status == "not run at typical"
+    assert datasheet.cells(entry)[1:4] == ["5.80", "not run", "6.40"]
+
+
+def test_row_at_named_corners(runs):
+    found = sheet(runs)
+    assert datasheet.cells(item(found, "idd_pd"))[:4] == ["Power-down supply current, at fast_hot", "0.400", "-", "0.400"]
+    assert datasheet.cells(item(found, "idd_active"))[0] == "Active supply current, at typical"
+
+
+def test_pending_keys():
+    row = Row("lomar_vga", "flow_setup_slow", "flow.setup_slow_ns", minimum=0.0)
+    assert datasheet.is_pending(["lomar_vga:spec:flow_*"], row)
+    assert datasheet.is_pending(["lomar*:spec"], row)
+    assert not datasheet.is_pending(["vga_slice:spec:flow_setup_slow", "lomar_vga:lvs", "flow"], row)
+
+
+# ------------------------------------------------------------------------------
+# Text
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("value, text", [(0.0, "0"), (4.0, "4"), (-1.0, "-1"), (23.593, "23.6"), (5.5865, "5.59"),
+                                         (0.39048, "0.390"), (-0.3878, "-0.388"), (228.1, "228"),
+                                         (1234.5, "1234"), (0.0053, "0.00530")])
+def test_number_text(value, text):
+    assert datasheet.number_text(value) == text
+
+
+def test_limit_text():
+    assert datasheet.limit_text(Row("a", "b", "c.d", minimum=55)) == "at least 55"
+    assert datasheet.limit_text(Row("a", "b", "c.d", maximum=0.3)) == "at most 0.3"
+    assert datasheet.limit_text(Row("a", "b", "c.d", -1, 1)) == "-1 to 1"
+
+
+def test_rst_and_markdown_give_the_same_figures(runs):
+    found = sheet(runs)
+    rst = datasheet.render_rst(found)
+    markdown = datasheet.render_markdown(found)
+    assert rst.splitlines()[0].startswith(".. Written by python/lomar/datasheet.py")
+    assert "do not edit" in rst.splitlines()[0]
+    assert "version line of the datasheet test runs" in " ".join(rst.split())
+    assert "lomar_vga and vga_slice" in " ".join(markdown.split())
+    table = [line for line in markdown.splitlines() if line.startswith("| ")][1:]
+    assert len(table) == len(found.items)
+    for entry, line in zip(found.items, table):
+        cells = datasheet.cells(entry)
+        assert line == "| " + " | ".join(cells) + " |"
+        for cell in cells[1:]:
+            assert f"- {datasheet.rst_escape(cell)}\n" in rst
+
+
+# ------------------------------------------------------------------------------
+# README markers
+# ------------------------------------------------------------------------------
+
+def test_readme_block_replaced():
+    once = datasheet.replace_block(README, "| a | b |\n")
+    assert "old table" not in once and "| a | b |" in once
+    assert once.startswith("# project\n\n## 1 Results\n\n" + datasheet.BEGIN + "\n")
+    assert once.endswith(datasheet.END + "\n\n## 2 Use\n")
+    assert datasheet.replace_block(once, "| a | b |\n") == once
+
+
+@pytest.mark.parametrize("text", [
+    README.replace(datasheet.BEGIN + "\n", ""),
+    README.replace(datasheet.END + "\n", ""),
+    "# project\n",
+    README.replace(datasheet.BEGIN, "@@").replace(datasheet.END, datasheet.BEGIN).replace("@@", datasheet.END),
+    README + datasheet.BEGIN + "\n" + datasheet.END + "\n",
+])
+def test_readme_markers_must_be_there(text):
+    with pytest.raises(DatasheetError):
+        datasheet.replace_block(text, "| a | b |\n")
+
+
+def test_missing_markers_fail_the_command(tmp_path, runs, capsys):
+    assert run_main(tmp_path, runs, "# project\n") == 1
+    assert "README.md" in capsys.readouterr().err
+    assert not (tmp_path / "doc").exists()
+
+
+# ------------------------------------------------------------------------------
+# Inputs that must fail
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("line, words", [
+    ("gain_6db,typical,six,dB,schematic", "not a number"),
+    ("gain_6db,typical,nan,dB,schematic", "not finite"),
+    ("gain_6db,typical,6.0,dB", "fields"),
+    ("gain_6db,slow_hot,6.0,dB,schematic", "corner 'slow_hot'"),
+    ("gain_6db,,6.0,dB,schematic", "where"),
+    ("gain_7db,typical,6.0,dB,schematic", "no limits file"),
+    ("gain_6db,typical,6.0,mV,schematic", "unit"),
+    ("gain_6db,typical,6.0,dB,nokit", "netlist"),
+    ("offset,typical,0.1,mV,schematic", "statistic"),
+])
+def test_garbled_line_fails(tmp_path, runs, capsys, line, words):
+    lines = values_file(runs).read_text().splitlines()
+    lines.insert(3, line)
+    values_file(runs).write_text("\n".join(lines) + "\n")
+    assert run_main(tmp_path, runs) == 1
+    error = capsys.readouterr().err
+    assert f"{values_file(runs)}:4:" in error and words in error
+    assert not (tmp_path / "doc").exists()
+    assert "old table" in (tmp_path / "README.md").read_text()
+
+
+def test_lone_offset_bound_fails(runs):
+    text = values_file(runs).read_text().replace('offset,"fast_hot, 3sigma of 30 samples",0.65,mV,schematic\n', "")
+    values_file(runs).write_text(text)
+    with pytest.raises(DatasheetError, match="not a lower and an upper bound"):
+        sheet(runs)
+
+
+def test_missing_version_fails(tmp_path, runs, capsys):
+    (runs / "version.txt").unlink()
+    assert run_main(tmp_path, runs) == 1
+    assert f"{runs / 'version.txt'}: missing" in capsys.readouterr().err
+    assert not (tmp_path / "doc").exists()
+
+
+def test_missing_values_file_fails(runs):
+    (runs / "vga_slice" / "spec" / "values.csv").unlink()
+    with pytest.raises(DatasheetError, match="vga_slice has no run"):
+        sheet(runs)
+
+
+def test_missing_parameters_fail(tmp_path, runs, capsys):
+    path = runs / "lomar_vga" / "spec" / "model" / "slow_cold" / "parameters.json"
+    path.unlink()
+    assert run_main(tmp_path, runs) == 1
+    assert f"{path}: missing" in capsys.readouterr().err
+    assert not (tmp_path / "doc").exists()
+
+
+def test_record_of_another_corner_fails(runs):
+    path = runs / "lomar_vga" / "spec" / "model" / "fast_hot" / "parameters.json"
+    record = json.loads(path.read_text())
+    record["corner"]["name"] = "typical"
+    path.write_text(json.dumps(record))
+    with pytest.raises(DatasheetError, match="not fast_hot"):
+        datasheet.model_records(runs)
+
+
+# ------------------------------------------------------------------------------
+# Whole command
+# ------------------------------------------------------------------------------
+
+def test_command_writes_table_readme_and_plots(tmp_path, runs):
+    assert run_main(tmp_path, runs) == 0
+    doc = tmp_path / "doc"
+    rst = (doc / "characteristics.rst").read_text()
+    readme = (tmp_path / "README.md").read_text()
+    assert "old table" not in readme and readme.endswith(datasheet.END + "\n\n## 2 Use\n")
+    for name in ("gain_code.png", "noise.png", "linearity.png"):
+        content = (doc / name).read_bytes()
+        assert content.startswith(b"\x89PNG") and 5_000 < len(content) < 100_000, name
+    assert rst.count("\n   * - ") == len(sheet(runs).items) + 1
+
+
+# ------------------------------------------------------------------------------
+# Model against the transistors
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("bounds", [(-0.25, 0.35), (0.35, -0.25), (-0.35, 0.25), (0.25, -0.35)])
+def test_agreement_takes_the_larger_offset_bound(bounds):
+    values = {"offset": [Value("typical", bound, "schematic", "typical, 3sigma of 30 samples") for bound in bounds]}
+    assert datasheet.transistor_figure("row:offset", values, {}, "typical") == pytest.approx(0.35)
+    assert datasheet.transistor_figure("row:offset", values, {}, "fast_hot") is None
+
+
+def test_agreement_table_pairs_model_and_frame(runs):
+    found = sheet(runs)
+    records = datasheet.model_records(runs)
+    text = datasheet.render_agreement(found, records)
+    assert text.startswith(".. Written by python/lomar/datasheet.py")
+    lines = text.splitlines()
+    start = lines.index("   * - gain at 24 dB")
+    model_db = datasheet.number_text(datasheet.model.figures(records["typical"][1])["gain_db_24"])
+    # unit, then model and transistors at typical, slow_cold and fast_hot
+    assert lines[start + 2:start + 8] == [f"     - {model_db}", "     - 24.1", f"     - {model_db}", "     - 24.4",
+                                          f"     - {model_db}", "     - 23.2"]
+    start = lines.index("   * - sampled kT/C, input-referred")
+    assert lines[start + 3] == "     - \\-"

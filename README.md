@@ -29,75 +29,27 @@ switches and its CMFB amplifier, is drawn by one Magic script,
 
 ## 2 Results
 
-The table below gives every row of the specification at the three sign-off
-corners: typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -20 C, R and C
-high) and fast_hot (ff, 1.98 V, 85 C, R and C low). Each figure was printed by
-`signoff run signoff/lomar_vga.toml` on this version, in the bench named in the
-last column. The slice's three leaves (vga_stage, cmfb_ota and az_switch) are
-simulated from their drawn layouts with extracted capacitance, while bias_cgm
-and step_div are not drawn and stay schematic. The sign-off command labels such
-a mixed run "schematic", because part of it is. The start-up row runs bias_cgm
-alone and is schematic only. The margin is taken at the worst corner. No figure
-comes from the model, which is not built yet.
+Every row of the specification and of the project's own configurations is
+given below at the three sign-off corners: typical (tt, 1.8 V, 27 C),
+slow_cold (ss, 1.62 V, -20 C, R and C high) and fast_hot (ff, 1.98 V, 85 C, R
+and C low). The table is written by `make datasheet` (python/lomar/datasheet.py)
+from the spec/values.csv files of the sign-off runs it names, and the
+datasheet's characteristics table is written from the same runs. The slice's
+three leaves (vga_stage, cmfb_ota and az_switch) are simulated from their drawn
+layouts with extracted capacitance, while bias_cgm and step_div are not drawn
+and stay schematic. The sign-off command labels such a mixed run "schematic",
+because part of it is. stage_gain comes from the whole slice extracted with its
+wiring. model_gain compares the model with the transistors, the logic rows come
+from Icarus, and the flow rows from the routed sequencer.
 
-| row | limit | typical | slow_cold | fast_hot | margin | status | bench |
-|---|---|---|---|---|---|---|---|
-| function_typical | 4 frames at typical | 4 | | | 0 | met | frame |
-| function | 4 frames | 4 | 4 | 4 | 0 | met | frame |
-| wakeup | at most 3 us | 1.355 us | 1.401 us | 1.315 us | 1.60 us | met | frame |
-| gain_6db | 4.5 to 7.5 dB | 5.59 dB | 5.59 dB | 5.53 dB | 1.03 dB | met | frame |
-| gain_12db | 10.5 to 13.5 dB | 11.52 dB | 11.53 dB | 11.44 dB | 0.94 dB | met | frame |
-| gain_18db | 16.5 to 19.5 dB | 17.51 dB | 17.56 dB | 17.40 dB | 0.90 dB | met | frame |
-| gain_24db | 22.5 to 25.5 dB | 23.59 dB | 23.66 dB | 23.44 dB | 0.94 dB | met | frame |
-| step_12db | 5.6 to 6.4 dB | 5.93 dB | 5.95 dB | 5.92 dB | 0.32 dB | met | frame |
-| step_18db | 5.6 to 6.4 dB | 5.99 dB | 6.02 dB | 5.96 dB | 0.36 dB | met | frame |
-| step_24db | 5.6 to 6.4 dB | 6.08 dB | 6.10 dB | 6.04 dB | 0.30 dB | met | frame |
-| offset | within 1 mV, mean plus 3 sigma, 30 seeds | 0.382 mV | 0.382 mV | 0.390 mV | 0.61 mV | met | offset |
-| offset_stretch | within 0.3 mV (stretch) | 0.382 mV | 0.382 mV | 0.390 mV | -0.09 mV | not met, pending | offset |
-| noise | at most 40 nV/rtHz | 23.6 | 22.4 | 25.1 | 14.9 | met | noise |
-| cmfb_pm | at least 55 deg | 69.9 deg | 72.5 deg | 68.0 deg | 13.0 deg | met | loops |
-| az_loop_pm | at least 55 deg | 94.9 deg | 93.2 deg | 96.5 deg | 38.2 deg | met | loops |
-| bias_startup | at most 1000 ns | 228 ns | 254 ns | 222 ns | 746 ns | met | startup |
-| idd_active | at most 300 uA at typical | 220 uA | | | 80 uA | met | supply |
-| idd_pd | at most 1 uA at fast_hot | | | 0.372 uA | 0.63 uA | met | supply |
-| linearity | at most 0.3% (stretch) | 0.132% | 0.191% | 0.097% | 0.109% | met | linearity |
-| model_gain | at most 0.3 dB | not built | | | | pending | model |
-| logic_bench | 0 failures | not built | | | | pending | logic |
-| logic_reset | 0 unknown outputs | not built | | | | pending | logic |
-| flow_route | 0 violations | not built | | | | pending | flow |
-| flow_setup_slow, flow_hold_slow | slack at least 0 ns | not built | | | | pending | flow |
-| flow_setup_fast, flow_hold_fast | slack at least 0 ns | not built | | | | pending | flow |
+<!-- characteristics begin: written by python/lomar/datasheet.py -->
+<!-- characteristics end -->
 
-Three rows of the project's own configuration guard cases found in the reviews
-of the plan and of the first cut. Their figures, from the same run, are given
-below.
-
-| row | limit | typical | slow_cold | fast_hot | status | bench |
-|---|---|---|---|---|---|---|
-| output_cm | either stage's output common mode within 50 mV of vocm | 0.12 mV | 6.07 mV | 5.65 mV | met | offset |
-| noise_hot | the noise row again at 85 C | 26.2 | 27.3 | 25.1 | met | noise |
-| valid_margin | every frame settled before valid rises | 0.270 us | 0.225 us | 0.310 us | met | frame |
-
-The drawn slice has its own configuration, whose one row is stage one's gain
-alone, driven by the 5 kohm TIA and loaded by stage two's input as drawn.
-`signoff run signoff/vga_slice.toml` on this version extracted the whole slice
-with its wiring and gave the figures below (gain_error_db is the worst distance
-from 3, 6, 9 and 12 dB).
-
-| row | limit | typical | slow_cold | fast_hot | status | bench |
-|---|---|---|---|---|---|---|
-| stage_gain | at most 1.5 dB | 0.43 dB | 0.41 dB | 0.48 dB | met | slice |
-
-Stage one alone gives 2.60, 5.59, 8.57 and 11.61 dB at the four codes at
-typical. The whole amplifier with its leaves extracted reads about 0.3 dB below
-its schematic (frame bench at typical, 5.59 against 5.91 dB at the 6 dB
-setting). The cause of that shift has not been isolated.
-
-`doc/frame.png` shows the four frames at typical, with the leaves extracted
-(`make frame`). The review of the plan and
-of the first cut, with the runs that answer them, is in
-`doc/design_review.rst`, the crossing corners are in `doc/crossings.rst`, and
-the failures met on the way are in `doc/failures.rst`.
+The datasheet is `doc/datasheet.rst`. `doc/frame.png` shows the four frames
+at typical (`make frame`). The review of the plan and of the first cut, with
+the runs that answer them, is in `doc/design_review.rst`, the crossing corners
+are in `doc/crossings.rst`, and the failures met on the way are in
+`doc/failures.rst`.
 
 ## 3 Layout
 
@@ -126,7 +78,8 @@ Two commands do all the set-up on a fresh machine of this project's kind, from
 the project's root. The first runs the main job, the frame bench at typical, and
 writes `doc/frame.png`. The second builds everything from source (the
 sequencer's co-simulation model, the stage netlist and the slice layout), runs
-pytest and then `signoff run` on each configuration in `signoff/`.
+pytest and then `signoff run` on each configuration in `signoff/`, which also
+takes the sequencer through the OpenROAD flow.
 
 ```
 make frame
@@ -134,34 +87,51 @@ make test
 ```
 
 CI runs `bash .ci/run`, which installs what it uses and then calls `make test`.
-Two longer records are make targets outside CI. `make crossings` runs every
-bench of the amplifier once at seven crossing corners and writes
-`doc/crossings.rst` from the runs. `make layout-plot` draws `doc/vga_slice.png`
-with the Python that carries the klayout module (`$PYTHON_EXE`).
+The other make targets are listed below. None of them runs in CI.
+
+| target | does |
+|---|---|
+| make datasheet | writes doc/characteristics.rst, doc/model_agreement.rst, the gain, noise and linearity plots and the README's results table from the last sign-off runs (run `make signoff` first) |
+| make droop | runs the amplifier at fast_hot through bypass frames 1 ms and 10 ms after auto-zero, and the model at the same corner, and writes doc/droop.rst |
+| make crossings | runs every bench of the amplifier once at seven crossing corners and writes doc/crossings.rst |
+| make layout-plot | draws doc/vga_slice.png with the Python that carries the klayout module (`$PYTHON_EXE`) |
+
+The tester routine reads step records, one CSV file a device, whose format is
+given in the datasheet, section 6.
+
+```
+PYTHONPATH=python python3 -m lomar.tester records/*.csv
+```
 
 ## 5 Sign-off
 
 The project needs the sign-off command `signoff`, which is installed on the
 machine, together with ngspice 45 with XSPICE (d_cosim with Icarus, `ivlng`),
-Icarus Verilog 13, Magic, Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`.
-Python 3.11 with numpy, matplotlib and pytest runs the frame measurement, the
-plots, the crossing table and the tests (`make setup` installs the packages).
-The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed
-off. While any item stands in `signoff/pending` the verdict is at best SIGNOFF
-OPEN, and that list gives every unmet figure and every part of the
-specification not built yet.
+Icarus Verilog 13, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts
+under `$FLOW_HOME`, Yosys with read_slang, and the SKY130 kit under
+`$PDK_ROOT`. Python 3.11 with numpy, matplotlib (and its Pillow) and pytest
+runs the model, the measurements, the plots, the tester routine and the tests
+(`make setup` installs the packages). The last line of `signoff run` is the
+verdict, and only SIGNOFF PASS is signed off. While any item stands in
+`signoff/pending` the verdict is at best SIGNOFF OPEN, and that list gives every
+unmet figure and every part of the specification not built yet.
 
 The configurations are listed below.
 
 | configuration | kind | judges |
 |---|---|---|
-| signoff/lomar_vga.toml | models | every row of the specification on the whole amplifier, the slice's leaves extracted, and the planted start-up fault |
+| signoff/lomar_vga.toml | models | every row of the specification on the whole amplifier with the slice's leaves extracted, the model against the transistors, the sequencer's bench and flow, and three planted faults |
 | signoff/vga_slice.toml | analog | DRC in Magic and KLayout, LVS and extraction of the drawn slice, stage_gain, and the planted layout fault |
 
 Each planted fault is a patch in `tests/faults/` that the sign-off applies to a
-copy of the project. One leaves the bias start-up branch on, which the start-up
-row catches, and one straps the gates of half the input pair's fingers to the
-other side, which LVS catches.
+copy of the project. The faults are listed below.
+
+| fault | slip | caught by |
+|---|---|---|
+| startup_left_on | the bias start-up's clear device senses the wrong node, so the start-up keeps injecting | bias_startup |
+| bias_resistor_short | one unit of R_B ends on vssa, so R_B is ten units and gm, the model's gain and the frames' gain rise | gain_6db |
+| pair_gate_swapped | half the input pair's fingers have their gates on the other side | LVS of vga_slice |
+| az_record_kept | the sequencer keeps its auto-zero record when pd rises, so a bypass frame after power-down raises valid | logic_bench |
 
 ## 6 Project layout
 
@@ -171,10 +141,11 @@ The folders hold the following.
 |---|---|
 | netlist/ | one subcircuit a file, the reason for each size beside the device |
 | rtl/ | lomar_seq.sv and its d_cosim wrapper |
-| bench/ | ngspice decks and the frame bench's sequencer stimulus |
+| bench/ | ngspice decks, the sequencer's co-simulation stimulus, the model's block runs (bench/model/) and the sequencer's self-checking bench (bench/logic/) |
 | layout/ | vga_slice.tcl, the slice drawn from the kit's device generators |
-| python/lomar/ | frame measurement and plot, crossing table, layout picture |
+| flow/ | OpenROAD flow configuration, SDC, flow and timing scripts of lomar_seq |
+| python/lomar/ | model and its block runs, tester routine, frame measurement, datasheet tables and plots, crossing table, layout picture |
 | signoff/ | configurations, copies of the locked limits, pending list |
-| crossings/ | the crossing-corner configuration, outside CI |
+| crossings/, longruns/ | configurations outside CI, for the crossing corners and the droop record |
 | tests/ | pytest, with the inputs it writes in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | design review, crossings, failures, plots |
+| doc/ | datasheet, design review, crossings, failures, plots |
