@@ -343,9 +343,9 @@ def test_agreement_table_pairs_model_and_frame(runs):
     assert text.startswith(".. Written by python/lomar/datasheet.py")
     lines = text.splitlines()
     start = lines.index("   * - gain at 24 dB")
-    model_db = datasheet.number_text(datasheet.model.figures(records["typical"][1])["gain_db_24"])
+    model_db = f"{datasheet.model.figures(records['typical'][1])['gain_db_24']:.3f}"
     # unit, then model and transistors at typical, slow_cold and fast_hot
-    assert lines[start + 2:start + 8] == [f"     - {model_db}", "     - 24.1", f"     - {model_db}", "     - 24.4",
-                                          f"     - {model_db}", "     - 23.2"]
+    assert lines[start + 2:start + 8] == [f"     - {model_db}", "     - 24.100", f"     - {model_db}", "     - 24.400",
+                                          f"     - {model_db}", "     - 23.200"]
     start = lines.index("   * - sampled kT/C, input-referred")
     assert lines[start + 3] == "     - \\-"

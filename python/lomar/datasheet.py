@@ -630,6 +630,11 @@ def transistor_figure(source, values, figures, corner):
     return max(abs(value) for value in found) if len(found) > 1 else found[0]
 
 
+def agreement_text(value, unit):
+    """Gains to 1 mdB, so that the model's distance from the frames shows."""
+    return f"{value:.3f}" if unit == "dB" else number_text(value)
+
+
 def render_agreement(sheet, records):
     values = sheet.values[MODEL_CONFIG]
     lines = [".. Written by python/lomar/datasheet.py from the sign-off runs; do not edit.",
@@ -642,8 +647,8 @@ def render_agreement(sheet, records):
         lines += [f"   * - {title}", f"     - {rst_escape(unit)}"]
         for corner in CORNERS:
             measured = transistor_figure(source, values, figures[corner], corner)
-            lines += [f"     - {number_text(figures[corner][name])}",
-                      f"     - {rst_escape(number_text(measured)) if measured is not None else rst_escape('-')}"]
+            lines += [f"     - {agreement_text(figures[corner][name], unit)}",
+                      f"     - {agreement_text(measured, unit) if measured is not None else rst_escape('-')}"]
     return "\n".join(lines) + "\n"
 
 
