@@ -60,8 +60,10 @@ unless the run column names a scratch run, and are given at typical (tt, 1.8 V,
        switches at taps near vssa.
      - frame bench at slow_cold with TIA common modes 0.6, 0.9 and 1.2 V; one
        test-step frame at slow_cold.
-     - Frames met at slow_cold (4 frames, wake-up 1.39 us). The test-step frame
-       is not run, because the test modes are not built.
+     - Met. Frames at slow_cold (4 frames, wake-up 1.40 us, extracted leaves).
+       The test-step frame at slow_cold gives a 156.5 mV output step at 24 dB,
+       settled within the row test_step_settled (teststep bench in the sign-off
+       run, leaves extracted).
    * - DR-6
      - Switches at vocm are at threshold at slow_cold, so segment switches add
        1.7 to 3.9 dB and minimum auto-zero switches leave the gates unsettled.
@@ -88,17 +90,23 @@ unless the run column names a scratch run, and are given at typical (tt, 1.8 V,
      - medium
      - The step no longer moves C1's plate. A bypass frame before any
        auto-zero frame since reset must hold valid low.
-     - logic bench cases, and a transistor frame pair with tm_step.
-     - Not run. The test modes are not built and stand in the pending list.
+     - logic bench cases (bypass right after reset, bypass after power-down,
+       bypass with tm_step), and a transistor frame pair with tm_step, without
+       and then with bypass (teststep bench, row test_step_bypass).
+     - Met. The logic bench gives 0 failures in 192793 checks. The pair's step
+       gains agree within 0.005 dB at every corner, and the bypass frame raises
+       valid (leaves extracted).
    * - DR-9
      - In power-down the outputs float and the off switch leaks the stored
        charge at 85 C.
      - medium
      - The outputs are pulled to vssa in power-down. The sequencer keeps pd
        low through a bypass frame.
-     - frame bench (first frame from power-down); droop target at fast_hot.
-     - Pull-downs built and the first frame met. The droop target is not built
-       (pending), nor is bypass.
+     - frame bench (first frame from power-down); make droop at fast_hot,
+       bypass frames 1 ms and 10 ms after auto-zero, beside the model.
+     - Met. Stage one's gates droop by 0.305 mV in 1 ms and 3.04 mV in 10 ms
+       (model 0.287 and 2.87 mV), and the input-referred offset moves by
+       0.003 mV at most (make droop, leaves extracted).
    * - DR-10
      - A start-up left on adds current and still passes the start-up row.
      - medium
@@ -133,7 +141,10 @@ unless the run column names a scratch run, and are given at typical (tt, 1.8 V,
        attenuation, centred at typical.
      - frame gain rows within 0.5 dB of nominal at typical; model bench at
        24 dB.
-     - Frame gains within 0.13 dB of nominal. The model bench is not built.
+     - At typical the frame gains are 0.41 to 0.49 dB below nominal with the
+       leaves extracted (within 0.13 dB on the schematic of the first cut).
+       The model bench reads the 24 dB gain within 0.007 dB of the
+       transistors at every corner.
 
 2 Second review of the plan
 ===========================
@@ -170,10 +181,12 @@ shortest simulation that shows it.
    * - 3
      - A bypass frame after power-down has lost its stored charge, yet valid
        rises.
-     - none, the test modes are not built.
-     - The rule is written in lomar_seq.sv and the case stands in the pending
-       list. The auto-zero switches' PMOS wells sit at vdda, so their junctions
-       cannot discharge the gates while the outputs are pulled low.
+     - logic bench, directed case of a bypass frame after power-down; the
+       planted logic fault az_record_kept.
+     - The sequencer clears its record of an auto-zero frame whenever pd
+       rises, so that bypass frame keeps valid low. The logic bench checks it
+       and catches the planted fault, which keeps the record (1033 failing
+       checks).
 
 3 Review of the first cut
 =========================

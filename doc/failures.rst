@@ -162,6 +162,34 @@ lengths, and guard-ring straps screen the capacitor columns. The couplings are
 now 0.158 and 0.166 fF to azb and 0.026 and 0.031 fF to az, and the nominal
 offset is -0.006 mV at every corner (offset bench, extracted).
 
+1.10 Model gain high by the pair's own r_o
+------------------------------------------
+
+The first model put G_m = gm/(1 + (gm + gmb) R_S/2) into each stage and read
+0.09 dB above the model bench's AC run of the transistors at every code
+(23.69 against 23.60 dB at 24 dB, model bench at typical, leaves extracted). Its attenuation matched the
+transistors' to 0.03%, and its stage gain was 0.5% high. The degenerated
+device's own gds also carries the source current back, and gds R_S/2 is 0.0105
+against 1.17 for gm + gmb. With gds in the denominator the model reads within
+0.007 dB of the transistors at every corner and code.
+
+1.11 Gain lost to the extracted gate nodes
+-------------------------------------------
+
+With the slice's leaves extracted every gain reads about 0.4 dB below the
+schematic (frame bench at typical: 5.59 against 5.91 dB at 6 dB), although
+the taps were centred on the schematic. The model bench at typical, once with
+``--schematic`` and once with the leaves extracted, splits the shift. Each
+stage's gain G_m R_L is 4.322 in both, and the whole loss lies in the
+capacitive dividers at the gates. Stage one's divider falls from 0.902 to
+0.882 and stage two's from 0.944 to 0.920 at 24 dB, because extraction adds
+about 50 fF of wiring to the switch cell's gate node (to vssa, to the other
+gate and to the clock) and 20 fF to the stage's input. The model's 24 dB gain
+follows, 24.03 and 23.61 dB against the transistors' 24.03 and 23.60 dB. The
+gains stay within the rows (at least 0.9 dB of margin at every corner). Moving
+the taps up by about 2.5% would centre them again, which means redrawing the
+strings, and is not done.
+
 2 Bench failures met
 ====================
 
@@ -198,4 +226,13 @@ The first slice bench changed the gain code 100 ns before each auto-zero, which
 fell inside the previous code's final window, and read stage one at 3.89 dB for
 the 3 dB code. The code now changes as its own auto-zero starts, and stage one
 reads 2.74, 5.73, 8.72 and 11.76 dB at typical (schematic).
+
+2.5 Droop measures in windows without a time point
+---------------------------------------------------
+
+The first droop bench averaged each frame's output over windows of 40 and
+300 ns, and found nothing in them. Between the frames the time step grows to
+the bench's 20 us limit and shrinks only at the LED edges, so a window can
+hold no time point. The bench now reads each value at one time, which ngspice
+interpolates.
 

@@ -349,3 +349,9 @@ def test_agreement_table_pairs_model_and_frame(runs):
                                           f"     - {model_db}", "     - 23.200"]
     start = lines.index("   * - sampled kT/C, input-referred")
     assert lines[start + 3] == "     - \\-"
+
+
+def test_gains_to_a_hundredth_of_a_decibel():
+    assert datasheet.gain_text(11.443) == "11.44"
+    assert datasheet.gain_text(-11.447) == "-11.45"
+    assert datasheet.gain_text(0.00443) == "0.00443"

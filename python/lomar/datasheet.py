@@ -270,6 +270,12 @@ def number_text(value):
     return f"{value:.{digits}f}"
 
 
+def gain_text(value):
+    """Gains and steps to 0.01 dB, the resolution their rows need. Small
+    figures in dB (errors against a nominal) keep three digits."""
+    return f"{value:.2f}" if abs(value) >= 1 else number_text(value)
+
+
 def limit_text(row):
     if row.minimum is not None and row.maximum is not None:
         return f"{row.minimum:g} to {row.maximum:g}"
@@ -326,16 +332,17 @@ def parameter_text(row):
 
 def cells(item):
     """Parameter, min, typical, max, limit, unit, source and status, as text."""
+    text = gain_text if item.row.unit == "dB" else number_text
     if not item.run:
         low = typical = high = NOT_RUN
     else:
-        low, high = number_text(item.low), number_text(item.high)
+        low, high = text(item.low), text(item.high)
         if not item.typical:
             typical = NOT_RUN if "typical" in item.row.corners else "-"
         elif len(item.typical) == 1:
-            typical = number_text(item.typical[0])
+            typical = text(item.typical[0])
         else:
-            typical = f"{number_text(item.typical[0])} to {number_text(item.typical[-1])}"
+            typical = f"{text(item.typical[0])} to {text(item.typical[-1])}"
     return [parameter_text(item.row), low, typical, high, limit_text(item.row), item.row.unit or "-",
             item.source, item.status]
 

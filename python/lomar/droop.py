@@ -10,6 +10,7 @@ model bench run at the same corner.
 import argparse
 import re
 import sys
+import textwrap
 from pathlib import Path
 
 from lomar import model
@@ -48,12 +49,13 @@ def rows(transistors, record):
 
 
 def text(table, version, corner):
+    runs = (f"The droop runs were made on {version} at {corner}, schematic for the bias and "
+            "divider and extracted for the slice's leaves. The transistor figures come from "
+            "the droop bench, the model's from the model bench at the same corner.")
     lines = [
         ".. Written by python/lomar/droop.py (make droop). Do not edit.",
         "",
-        f"The droop runs were made on {version} at {corner}, schematic for the bias and",
-        "divider and extracted for the slice's leaves. The transistor figures come from",
-        "the droop bench, the model's from the model bench at the same corner.",
+        textwrap.fill(runs, width=79),
         "",
         "The table gives stage one's gate common-mode droop and the changes in",
         "input-referred offset and gain against the auto-zero frame.",
