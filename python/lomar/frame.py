@@ -7,11 +7,12 @@
 import argparse
 import math
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+
+from lomar import limits
 
 # ------------------------------------------------------------------------------
 # Bench constants
@@ -29,7 +30,7 @@ MIN_SWING      = 0.5        # V
 MIN_INPUT_STEP = 1e-9       # V
 GAIN_CODES     = {"00": 6, "01": 12, "10": 18, "11": 24}
 SETTINGS       = (6, 12, 18, 24)
-LIMITS_FILE    = Path(__file__).resolve().parents[2] / "signoff" / "lomar_vga.limits.toml"
+LIMITS_FILE    = limits.LIMITS_FILE
 
 
 class BenchError(Exception):
@@ -121,19 +122,10 @@ def read_table(path):
 def load_limits(path=LIMITS_FILE):
     """Gain limits in dB for each setting, from the limits file."""
     try:
-        with open(path, "rb") as stream:
-            rows = tomllib.load(stream).get("spec", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"cannot read limits {path}: {error}") from None
-
-    limits = {}
-    for setting in SETTINGS:
-        figure = f"frame.gain_db_{setting}"
-        matches = [row for row in rows if row.get("figure") == figure]
-        if len(matches) != 1 or "min" not in matches[0] or "max" not in matches[0]:
-            raise BenchError(f"{path}: no single row with min and max for {figure}")
-        limits[setting] = (float(matches[0]["min"]), float(matches[0]["max"]))
-    return limits
+        rows = limits.spec_rows(path)
+        return {setting: limits.bounds(rows, f"frame.gain_db_{setting}", path) for setting in SETTINGS}
+    except limits.LimitsError as error:
+        raise BenchError(str(error)) from None
 
 
 # ------------------------------------------------------------------------------

@@ -71,11 +71,12 @@ import argparse
 import math
 import re
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+
+from lomar import limits
 
 # ------------------------------------------------------------------------------
 # Record format
@@ -89,11 +90,8 @@ HEADER       = ",".join(name if unit is None else f"{name}_{unit}" for name, uni
 NUMBER       = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 WHOLE        = re.compile(r"\d+")
 BITS         = re.compile(r"[01]+")
-LIMITS_FILE  = Path(__file__).resolve().parents[2] / "signoff" / "lomar_vga.limits.toml"
-
-
-class LimitsError(Exception):
-    """The limits file lacks a row that the verdicts need."""
+LIMITS_FILE  = limits.LIMITS_FILE
+LimitsError  = limits.LimitsError
 
 
 @dataclass
@@ -297,19 +295,10 @@ def read_device(path):
 
 def load_limits(path=LIMITS_FILE):
     """Gain, step and offset limits from the specification rows."""
-    try:
-        with open(path, "rb") as stream:
-            rows = tomllib.load(stream).get("spec", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise LimitsError(f"cannot read limits {path}: {error}") from None
+    rows = limits.spec_rows(path)
 
     def bounds(figure, stretch=False):
-        matches = [row for row in rows if row.get("figure") == figure
-                   and bool(row.get("stretch", False)) == stretch]
-        if len(matches) != 1 or "min" not in matches[0] or "max" not in matches[0]:
-            kind = "stretch row" if stretch else "row"
-            raise LimitsError(f"{path}: no single {kind} with min and max for {figure}")
-        return float(matches[0]["min"]), float(matches[0]["max"])
+        return limits.bounds(rows, figure, path, stretch)
 
     return Limits(
         gain={code: bounds(f"frame.gain_db_{setting}") for code, setting in CODES.items()},
