@@ -44,16 +44,24 @@ SIDE_KEYS  = ("gm", "gmb", "gds_pair", "id", "gds_load", "gds_other", "g_switch"
 STAGE_KEYS = ("c_in", "stage_gain")
 
 
-def number(record, path):
-    """The finite number at path (keys separated by dots), or ParameterError."""
+def lookup(record, path):
+    """The value at path (keys separated by dots), or ParameterError."""
     value = record
     for key in path.split("."):
         if not isinstance(value, dict) or key not in value:
             raise ParameterError(f"parameter {path} is missing")
         value = value[key]
+    return value
+
+
+def finite(value, path):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise ParameterError(f"parameter {path} is not a finite number: {value!r}")
     return float(value)
+
+
+def number(record, path):
+    return finite(lookup(record, path), path)
 
 
 def positive(record, path):
@@ -64,14 +72,10 @@ def positive(record, path):
 
 
 def series(record, path):
-    value = record
-    for key in path.split("."):
-        if not isinstance(value, dict) or key not in value:
-            raise ParameterError(f"parameter {path} is missing")
-        value = value[key]
+    value = lookup(record, path)
     if not isinstance(value, list) or len(value) < 2:
         raise ParameterError(f"parameter {path} needs a list of at least two samples")
-    return [number({"x": item}, "x") for item in value]
+    return [finite(item, path) for item in value]
 
 
 def check(record):
