@@ -236,3 +236,13 @@ the bench's 20 us limit and shrinks only at the LED edges, so a window can
 hold no time point. The bench now reads each value at one time, which ngspice
 interpolates.
 
+
+2.6 Flow stopped in synthesis under CI
+--------------------------------------
+
+The first run of the whole CI in a fresh clone stopped in the sequencer's
+synthesis. The three yosys-abc processes sat idle, because ABC hangs when TERM
+is unset and TMPDIR is long, and the flow script had put TMPDIR in its own deep
+work folder. Runs from a terminal had TERM set and passed. The script now gives
+the flow a short temporary folder under /tmp and removes it at exit, and a run
+with an empty environment finishes in 52 s.

@@ -32,9 +32,14 @@ export XDG_CACHE_HOME=$work/tool/cache
 export XDG_DATA_HOME=$work/tool/data
 export XDG_STATE_HOME=$work/tool/state
 export XDG_RUNTIME_DIR=$work/tool/runtime
-export TMPDIR=$work/tool/tmp
 mkdir -p "$KLAYOUT_HOME" "$XDG_CONFIG_HOME" "$XDG_CACHE_HOME" "$XDG_DATA_HOME" \
-  "$XDG_STATE_HOME" "$XDG_RUNTIME_DIR" "$TMPDIR"
+  "$XDG_STATE_HOME" "$XDG_RUNTIME_DIR"
+
+# yosys-abc hangs when TERM is unset and TMPDIR is long, as in CI, so its
+# temporary files go to a short folder that is removed at exit.
+TMPDIR=$(mktemp -d /tmp/lomar.XXXXXX)
+export TMPDIR
+trap 'rm -rf "$TMPDIR"' EXIT
 chmod 700 "$XDG_RUNTIME_DIR"
 
 # ------------------------------------------------------------------------------
