@@ -1,7 +1,7 @@
 .. Written by python/lomar/datasheet.py from the sign-off runs; do not edit.
 
 The figures come from the sign-off runs of the configurations lomar_vga and
-vga_slice, made on 61bb5bf of 2026-12-25 13:00.
+vga_slice, made on fc88b5a of 2026-12-25 13:19.
 
 Every row of the specification is listed below, the project's own rows after
 those of the limits files. Min and max are taken over the three corners

@@ -1,7 +1,7 @@
 .. Written by python/lomar/datasheet.py from the sign-off runs; do not edit.
 
 The figures come from the sign-off runs of the configurations lomar_vga, made
-on 61bb5bf of 2026-12-25 13:00.
+on fc88b5a of 2026-12-25 13:19.
 
 The model's figures at each corner come from the parameter records of the model
 bench in the same sign-off runs. The transistors' gains are those of the frame
