@@ -30,6 +30,7 @@ STAGES = ("1", "2")
 SIDES  = {"p": ("gp", "outn", "sp"), "n": ("gn", "outp", "sn")}   # gate, drain, source
 AC_FREQUENCY = 100e3
 NOISE_POINTS = (10e3, 100e3, 1e6)
+LEVELS = ("g1p", "o1p", "inp", "cm1", "g2p", "outp")   # DC of the 24 dB operating point
 SEEDS = 10
 NGSPICE_MINUTES = 10
 
@@ -147,7 +148,7 @@ def amplifier_control(devices, vddd):
         names_by_code[code] = names
         lines += prints
         if code == "11":
-            for node in ("g1p", "o1p", "inp", "cm1", "g2p", "outp"):
+            for node in LEVELS:
                 lines += [f"let dc_{node} = v({node})", f"print dc_{node}"]
         lines += [
             f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
@@ -198,7 +199,7 @@ def read_amplifier(values, names_by_code, run="amplifier"):
                              "stage_gain": take(values, f"stage{stage}_{code}", run)}
         record["codes"][code] = {"stages": stages, "c_test": take(values, f"c_test_{code}", run),
                                  "gain": take(values, f"gain_{code}", run)}
-    record["levels"] = {node: take(values, f"dc_{node}", run) for node in ("g1p", "o1p", "inp", "cm1", "g2p", "outp")}
+    record["levels"] = {node: take(values, f"dc_{node}", run) for node in LEVELS}
     record["f_3db"] = take(values, "f_3db", run)
     record["noise"] = {f"{point:.0f}": take(values, f"noise_{point:.0f}", run) for point in NOISE_POINTS}
     return record
