@@ -1,15 +1,18 @@
 // -----------------------------------------------------------------------------
 // lomar_seq.sv -- wake-up and auto-zero sequencer
 // -----------------------------------------------------------------------------
-// tm_az_bypass and tm_step are latched at cycle 0 with gain_sel. A bypass frame
-// keeps az1 and az2 low and runs on the charge of the last auto-zero. That
-// charge is recorded as az2 falls at AZ2_END of a normal frame, and the record
-// is cleared by reset and whenever pd rises. A bypass frame without it keeps
-// valid low. If tm_az_bypass is high as the synchronised wake falls, pd stays
-// low until tm_az_bypass is seen low, so the stored charge is not disturbed by
-// power-down. A tm_step frame holds tst_en high and raises tst_step at LED_ON
-// in place of led_en. While the synchronised tm_hold is high during a frame,
-// the counter and every output are held. A frame still starts at cycle 0 under
+// tm_az_bypass is latched at cycle 0 of every frame, and tm_step and gain_sel
+// at cycle 0 of an auto-zero frame only. A bypass frame keeps az1 and az2 low,
+// runs on the charge of the last auto-zero and takes g and tm_step from that
+// frame, because C_T's plates and the gain code must stand as they did when the
+// charge was stored. The record is made as az2 falls at AZ2_END, and is cleared
+// by reset, by the start of an auto-zero frame and whenever pd rises. A bypass
+// frame without it keeps valid low. If tm_az_bypass is high as the
+// synchronised wake falls, pd stays low until tm_az_bypass is seen low, so the
+// stored charge is not disturbed by power-down, and tst_en keeps its level
+// meanwhile. A tm_step frame holds tst_en high and raises tst_step at LED_ON in
+// place of led_en. While the synchronised tm_hold is high during a frame, the
+// counter and every output are held. A frame still starts at cycle 0 under
 // tm_hold and holds there, and wake low still ends it.
 
 `timescale 1ns/1ps
@@ -69,7 +72,7 @@ module lomar_seq #(
 
     logic          run;       // a frame is in progress
     logic          bypass;    // tm_az_bypass latched at cycle 0
-    logic          step;      // tm_step latched at cycle 0
+    logic          step;      // tm_step of the last auto-zero frame
     logic          az_done;   // an auto-zero frame has run since pd last rose
     logic [CW-1:0] cnt;       // cycle number within the frame
     logic [CW-1:0] nxt;       // cycle number at the next edge, held at VALID_ON
@@ -99,7 +102,7 @@ module lomar_seq #(
             az_done  <= az_done & tm_az_bypass;
             az1      <= 1'b0;
             az2      <= 1'b0;
-            tst_en   <= 1'b0;
+            tst_en   <= step && !pd && tm_az_bypass;
             tst_step <= 1'b0;
             led_en   <= 1'b0;
             valid    <= 1'b0;
@@ -107,16 +110,21 @@ module lomar_seq #(
             // cycle 0
             run      <= 1'b1;
             bypass   <= tm_az_bypass;
-            step     <= tm_step;
             cnt      <= '0;
             pd       <= 1'b0;
             az1      <= !tm_az_bypass;
             az2      <= !tm_az_bypass;
-            g        <= gain_sel;
-            tst_en   <= tm_step;
             tst_step <= 1'b0;
             led_en   <= 1'b0;
             valid    <= 1'b0;
+            if (tm_az_bypass) begin
+                tst_en   <= step;
+            end else begin
+                step     <= tm_step;
+                g        <= gain_sel;
+                tst_en   <= tm_step;
+                az_done  <= 1'b0;
+            end
         end else if (!hold_s) begin
             cnt      <= nxt;
             az1      <= !bypass && (nxt < CW'(AZ1_END));

@@ -54,16 +54,18 @@ module tb_lomar_seq;
     // Reference model
     // -------------------------------------------------------------------------
     // The model is clocked at each rising edge from the inputs that the bench
-    // set at the falling edge before. Its outputs are functions of its phase
-    // and frame cycle, so freezing the cycle holds every output.
+    // set at the falling edge before. Its outputs are functions of its phase,
+    // its frame cycle and the settings of the last auto-zero frame, so freezing
+    // the cycle holds every output.
 
     typedef enum {POWER_DOWN, HELD_IDLE, IN_FRAME} phase_t;
 
     phase_t   phase;
     int       frame_cycle;
     bit       frame_bypass;
-    bit       frame_step;
-    bit [1:0] frame_gain;
+    bit       frame_pins_differ;   // a bypass frame whose own pins differ from the zeroed settings
+    bit       zeroed_step;         // tm_step of the last auto-zero frame
+    bit [1:0] zeroed_gain;         // gain_sel of the last auto-zero frame
     bit       charge_stored;
     bit [1:0] wake_pipe;
     bit [1:0] hold_pipe;
@@ -71,20 +73,27 @@ module tb_lomar_seq;
     task automatic model_reset();
         phase         = POWER_DOWN;
         frame_cycle   = 0;
-        frame_bypass  = 1'b0;
-        frame_step    = 1'b0;
-        frame_gain    = 2'b00;
-        charge_stored = 1'b0;
+        frame_bypass      = 1'b0;
+        frame_pins_differ = 1'b0;
+        zeroed_step       = 1'b0;
+        zeroed_gain       = 2'b00;
+        charge_stored     = 1'b0;
         wake_pipe     = 2'b00;
         hold_pipe     = 2'b00;
     endtask
 
     task automatic start_frame();
-        phase        = IN_FRAME;
-        frame_cycle  = 0;
-        frame_bypass = tm_az_bypass;
-        frame_step   = tm_step;
-        frame_gain   = gain_sel;
+        phase             = IN_FRAME;
+        frame_cycle       = 0;
+        frame_bypass      = tm_az_bypass;
+        frame_pins_differ = tm_az_bypass && (tm_step != zeroed_step || gain_sel != zeroed_gain);
+
+        // an auto-zero frame overwrites the charge, so the record waits for az2 to fall
+        if (!frame_bypass) begin
+            zeroed_step   = tm_step;
+            zeroed_gain   = gain_sel;
+            charge_stored = 1'b0;
+        end
     endtask
 
     task automatic power_down();
@@ -129,6 +138,10 @@ module tb_lomar_seq;
         return phase == IN_FRAME;
     endfunction
 
+    function automatic bit powered();
+        return phase != POWER_DOWN;
+    endfunction
+
     function automatic bit expect_az(input int fall);
         return in_frame() && !frame_bypass && frame_cycle < fall;
     endfunction
@@ -153,11 +166,11 @@ module tb_lomar_seq;
         check("pd",       pd,       phase == POWER_DOWN);
         check("az1",      az1,      expect_az(AZ1_FALL));
         check("az2",      az2,      expect_az(AZ2_FALL));
-        check("g[1]",     g[1],     frame_gain[1]);
-        check("g[0]",     g[0],     frame_gain[0]);
-        check("tst_en",   tst_en,   in_frame() && frame_step);
-        check("tst_step", tst_step, in_frame() && frame_step && frame_cycle >= LED_RISE);
-        check("led_en",   led_en,   in_frame() && !frame_step && frame_cycle >= LED_RISE);
+        check("g[1]",     g[1],     zeroed_gain[1]);
+        check("g[0]",     g[0],     zeroed_gain[0]);
+        check("tst_en",   tst_en,   powered() && zeroed_step);
+        check("tst_step", tst_step, in_frame() && zeroed_step && frame_cycle >= LED_RISE);
+        check("led_en",   led_en,   in_frame() && !zeroed_step && frame_cycle >= LED_RISE);
         check("valid",    valid,    in_frame() && frame_cycle >= VALID_RISE && (!frame_bypass || charge_stored));
     endtask
 
@@ -216,6 +229,7 @@ module tb_lomar_seq;
     int held_entries   = 0;
     int hold_cycles    = 0;
     int step_frames    = 0;
+    int other_pins     = 0;
     int resets         = 0;
 
     task automatic count_coverage(input phase_t phase_before, input int cycle_before);
@@ -228,7 +242,8 @@ module tb_lomar_seq;
         if (phase == IN_FRAME && frame_cycle == VALID_RISE && cycle_before == VALID_RISE - 1) begin
             if (frame_bypass && charge_stored) bypass_valid++;
             if (frame_bypass && !charge_stored) bypass_blocked++;
-            if (frame_step) step_frames++;
+            if (frame_bypass && charge_stored && frame_pins_differ) other_pins++;
+            if (zeroed_step) step_frames++;
         end
     endtask
 
@@ -357,43 +372,87 @@ module tb_lomar_seq;
         expect_value("bypass after reset: pd after bypass low", pd, 1);
     endtask
 
-    task automatic bypass_held(input bit with_step);
-        string name;
-        int    wake_edge;
-
-        name = with_step ? "bypass with tm_step" : "bypass after auto-zero";
+    task automatic bypass_chain(input string name, input bit zero_step, input bit [1:0] zero_code,
+                                input bit bypass_step, input bit [1:0] bypass_code);
+        int wake_edge;
 
         // auto-zero frame, bypass raised once the frame has started
+        tm_step  = zero_step;
+        gain_sel = zero_code;
+        wake     = 1'b1;
+        ticks(10);
+        tm_az_bypass = 1'b1;
+        ticks(20);
+        watch_start();
+        ticks(10);
+        wake = 1'b0;
+        ticks(4);
+
+        // other pins while the amplifier idles powered
+        tm_step  = bypass_step;
+        gain_sel = bypass_code;
+        ticks(4);
+
+        // bypass frame on the stored charge
+        wake      = 1'b1;
+        wake_edge = edge_count;
+        ticks(40);
+        expect_value({name, ": az1 seen high"},   seen_high[7], 0);
+        expect_value({name, ": pd seen high"},    seen_high[8], 0);
+        expect_value({name, ": valid"},           valid,        1);
+        expect_value({name, ": led_en"},          led_en,       !zero_step);
+        expect_value({name, ": tst_step"},        tst_step,     zero_step);
+        expect_value({name, ": tst_en seen high"}, seen_high[3], zero_step);
+        expect_value({name, ": tst_en seen low"},  seen_low[3],  !zero_step);
+        expect_value({name, ": g moved"},         g_moved,      0);
+        expect_value({name, ": g"},               g,            zero_code);
+        if (zero_step)
+            expect_value({name, ": tst_step rise"}, tst_step_rise - wake_edge, SYNC_EDGES + LED_RISE);
+        else
+            expect_value({name, ": tst_step seen high"}, seen_high[2], 0);
+
+        // held idle keeps the zeroed settings, then power-down once bypass is released
+        wake = 1'b0;
+        ticks(8);
+        expect_value({name, ": pd held low"},      pd,          0);
+        expect_value({name, ": tst_en while held"}, tst_en,     zero_step);
+        expect_value({name, ": g while held"},     g,           zero_code);
+        tm_az_bypass = 1'b0;
+        tm_step      = 1'b0;
+        tick();
+        expect_value({name, ": pd at release"},    pd,          1);
+        expect_value({name, ": tst_en at release"}, tst_en,     0);
+        ticks(3);
+    endtask
+
+    task automatic bypass_after_cut_auto_zero();
+        // a full auto-zero frame, held powered
         wake = 1'b1;
         ticks(10);
         tm_az_bypass = 1'b1;
         ticks(30);
         wake = 1'b0;
-        watch_start();
-        ticks(8);
+        ticks(6);
 
-        // bypass frame on the stored charge
-        tm_step   = with_step;
-        wake      = 1'b1;
-        wake_edge = edge_count;
-        ticks(40);
-        expect_value({name, ": az1 seen high"}, seen_high[7], 0);
-        expect_value({name, ": pd seen high"},  seen_high[8], 0);
-        expect_value({name, ": valid"},         valid,        1);
-        expect_value({name, ": led_en"},        led_en,       !with_step);
-        expect_value({name, ": tst_step"},      tst_step,     with_step);
-        expect_value({name, ": tst_en"},        tst_en,       with_step);
-        if (with_step)
-            expect_value({name, ": tst_step rise"}, tst_step_rise - wake_edge, SYNC_EDGES + LED_RISE);
-
-        // held idle, then power-down once bypass is released
-        wake = 1'b0;
-        ticks(8);
-        expect_value({name, ": pd held low"}, pd, 0);
+        // tm_az_bypass is low only at the edge of cycle 0, so pd never rises
+        wake = 1'b1;
+        ticks(SYNC_EDGES - 1);
         tm_az_bypass = 1'b0;
-        tm_step      = 1'b0;
         tick();
-        expect_value({name, ": pd at release"}, pd, 1);
+        tm_az_bypass = 1'b1;
+        ticks(8);
+        wake = 1'b0;
+        watch_start();
+        ticks(6);
+
+        // the cut frame overwrote the charge, so the bypass frame has no record
+        wake = 1'b1;
+        ticks(40);
+        expect_value("bypass after a cut auto-zero: pd seen high",    seen_high[8], 0);
+        expect_value("bypass after a cut auto-zero: valid seen high", seen_high[0], 0);
+        wake = 1'b0;
+        ticks(6);
+        tm_az_bypass = 1'b0;
         ticks(3);
     endtask
 
@@ -592,8 +651,13 @@ module tb_lomar_seq;
 
         normal_frames();
         bypass_after_reset();
-        bypass_held(1'b0);
-        bypass_held(1'b1);
+        bypass_chain("bypass after auto-zero",                1'b0, 2'b11, 1'b0, 2'b11);
+        bypass_chain("tm_step in both frames",                1'b1, 2'b11, 1'b1, 2'b11);
+        bypass_chain("tm_step raised for the bypass frame",   1'b0, 2'b11, 1'b1, 2'b11);
+        bypass_chain("tm_step dropped for the bypass frame",  1'b1, 2'b11, 1'b0, 2'b11);
+        bypass_chain("gain code changed for the bypass frame", 1'b0, 2'b11, 1'b0, 2'b00);
+        bypass_chain("gain code raised for the bypass frame",  1'b1, 2'b01, 1'b1, 2'b10);
+        bypass_after_cut_auto_zero();
         bypass_after_power_down();
         hold_at(0, 4);
         hold_at(5, 6);
@@ -610,8 +674,8 @@ module tb_lomar_seq;
 
         random_run();
         $display("random run: %0d cycles, seed %0d", RANDOM_CYCLES, SEED);
-        $display("random coverage: %0d frames, %0d bypass frames with valid, %0d bypass frames held invalid, %0d held idle entries, %0d hold cycles, %0d step frames, %0d resets",
-                 frames_started, bypass_valid, bypass_blocked, held_entries, hold_cycles, step_frames, resets);
+        $display("random coverage: %0d frames, %0d bypass frames with valid, %0d of them with other tm_step or gain_sel pins, %0d bypass frames held invalid, %0d held idle entries, %0d hold cycles, %0d step frames, %0d resets",
+                 frames_started, bypass_valid, other_pins, bypass_blocked, held_entries, hold_cycles, step_frames, resets);
         $display("reset test: %0d samples of 9 output bits", reset_samples);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
