@@ -71,15 +71,15 @@ module tb_lomar_seq;
     bit [1:0] hold_pipe;
 
     task automatic model_reset();
-        phase         = POWER_DOWN;
-        frame_cycle   = 0;
+        phase             = POWER_DOWN;
+        frame_cycle       = 0;
         frame_bypass      = 1'b0;
         frame_pins_differ = 1'b0;
         zeroed_step       = 1'b0;
         zeroed_gain       = 2'b00;
         charge_stored     = 1'b0;
-        wake_pipe     = 2'b00;
-        hold_pipe     = 2'b00;
+        wake_pipe         = 2'b00;
+        hold_pipe         = 2'b00;
     endtask
 
     task automatic start_frame();
@@ -397,31 +397,33 @@ module tb_lomar_seq;
         wake      = 1'b1;
         wake_edge = edge_count;
         ticks(40);
-        expect_value({name, ": az1 seen high"},   seen_high[7], 0);
-        expect_value({name, ": pd seen high"},    seen_high[8], 0);
-        expect_value({name, ": valid"},           valid,        1);
-        expect_value({name, ": led_en"},          led_en,       !zero_step);
-        expect_value({name, ": tst_step"},        tst_step,     zero_step);
+        expect_value({name, ": az1 seen high"},    seen_high[7], 0);
+        expect_value({name, ": pd seen high"},     seen_high[8], 0);
+        expect_value({name, ": valid"},            valid,        1);
+        expect_value({name, ": led_en"},           led_en,       !zero_step);
+        expect_value({name, ": tst_step"},         tst_step,     zero_step);
         expect_value({name, ": tst_en seen high"}, seen_high[3], zero_step);
         expect_value({name, ": tst_en seen low"},  seen_low[3],  !zero_step);
-        expect_value({name, ": g moved"},         g_moved,      0);
-        expect_value({name, ": g"},               g,            zero_code);
-        if (zero_step)
-            expect_value({name, ": tst_step rise"}, tst_step_rise - wake_edge, SYNC_EDGES + LED_RISE);
-        else
+        expect_value({name, ": g moved"},          g_moved,      0);
+        expect_value({name, ": g"},                g,            zero_code);
+        if (zero_step) begin
+            expect_value({name, ": tst_step rise"},    tst_step_rise - wake_edge, SYNC_EDGES + LED_RISE);
+            expect_value({name, ": led_en seen high"}, seen_high[1],              0);
+        end else begin
             expect_value({name, ": tst_step seen high"}, seen_high[2], 0);
+        end
 
         // held idle keeps the zeroed settings, then power-down once bypass is released
         wake = 1'b0;
         ticks(8);
-        expect_value({name, ": pd held low"},      pd,          0);
-        expect_value({name, ": tst_en while held"}, tst_en,     zero_step);
-        expect_value({name, ": g while held"},     g,           zero_code);
+        expect_value({name, ": pd held low"},       pd,     0);
+        expect_value({name, ": tst_en while held"}, tst_en, zero_step);
+        expect_value({name, ": g while held"},      g,      zero_code);
         tm_az_bypass = 1'b0;
         tm_step      = 1'b0;
         tick();
-        expect_value({name, ": pd at release"},    pd,          1);
-        expect_value({name, ": tst_en at release"}, tst_en,     0);
+        expect_value({name, ": pd at release"},     pd,     1);
+        expect_value({name, ": tst_en at release"}, tst_en, 0);
         ticks(3);
     endtask
 
