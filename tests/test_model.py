@@ -52,14 +52,80 @@ def test_voltage_decibels_not_power():
     assert model.decibels(2.0) == pytest.approx(6.0206, abs=1e-4)
 
 
+# ------------------------------------------------------------------------------
+# Sampled noise
+# ------------------------------------------------------------------------------
+
+KT = 1.380649e-23 * 300.0
+TO_SECOND_GATE = (2 / 2.4) * 4.358040 * (2 / 2.3)
+
+
+def sampled_by_hand(c_gate_two=2.3e-12, stage_one_rms=100e-6):
+    """kT/C on stage two's gates, differential, and stage one's output noise
+    through C2's divider, both over the gain to stage two's gate."""
+    to_gate = (2 / 2.4) * 4.358040 * (2 / (c_gate_two * 1e12))
+    ktc = 2 * KT / c_gate_two / to_gate ** 2
+    frozen = ((2 / (c_gate_two * 1e12)) * stage_one_rms / to_gate) ** 2
+    return ktc, frozen
+
+
 def test_sampled_noise_by_hand():
-    # kT at 300 K on 2.4 pF (stage one) and 2.3 pF (stage two), differential,
-    # each referred to the input through its own gain
-    kt = 1.380649e-23 * 300.0
-    first = 2 * kt / 2.4e-12 / (2 / 2.4) ** 2
-    second = 2 * kt / 2.3e-12 / ((2 / 2.4) * 4.358040 * (2 / 2.3)) ** 2
-    assert model.sampled_noise(model_record.record()) == pytest.approx(math.sqrt(first + second), rel=1e-5)
-    assert math.sqrt(first + second) == pytest.approx(73.0e-6, rel=2e-3)
+    ktc, frozen = sampled_by_hand()
+    terms = model.sampled_terms(model_record.record())
+    assert terms["ktc_stage_two"] == pytest.approx(ktc, rel=1e-5)
+    assert terms["stage_one"] == pytest.approx(frozen, rel=1e-5)
+    assert model.sampled_noise(model_record.record()) == pytest.approx(33.46e-6, rel=2e-3)
+    values = figures(model_record.record())
+    assert values["sampled_uv"] == pytest.approx(33.46, rel=2e-3)
+    assert values["sampled_ktc_uv"] == pytest.approx(19.00, rel=2e-3)
+    assert values["sampled_stage_one_uv"] == pytest.approx(27.54, rel=2e-3)
+
+
+def test_stage_one_gate_capacitance_only_divides_the_gain():
+    # 0.2 to 0.5 pF more on stage one's gates: the noise at stage two's gate
+    # stays, and the input-referred figure grows by the divider, 2.7/2.4
+    record = model_record.record()
+    before = model.sampled_noise(record)
+    at_gate = before * model.gain_to_second_gate(record)
+    record["codes"]["11"]["stages"]["1"]["c_in"] = 0.5e-12
+    assert model.sampled_noise(record) * model.gain_to_second_gate(record) == pytest.approx(at_gate, rel=1e-9)
+    assert model.sampled_noise(record) == pytest.approx(before * 2.7 / 2.4, rel=1e-9)
+
+
+def test_stage_one_kt_over_c_is_left_out():
+    record = model_record.record()
+    ktc, frozen = sampled_by_hand()
+    with_first = ktc + frozen + 2 * KT / 2.4e-12 / (2 / 2.4) ** 2
+    assert model.sampled_noise(record) ** 2 == pytest.approx(ktc + frozen, rel=1e-5)
+    assert model.sampled_noise(record) ** 2 < 0.2 * with_first
+
+
+def test_stage_two_gate_capacitance_raises_its_kt_over_c():
+    # 2.3 to 4.6 pF: kT/C halves at the gate, the divider halves too, so the
+    # input-referred kT/C variance doubles and stage one's term is unchanged
+    record = model_record.record()
+    ktc, frozen = sampled_by_hand()
+    record["codes"]["11"]["stages"]["2"]["c_in"] = 2.5e-12
+    terms = model.sampled_terms(record)
+    assert terms["ktc_stage_two"] == pytest.approx(2 * ktc, rel=1e-5)
+    assert terms["stage_one"] == pytest.approx(frozen, rel=1e-5)
+    assert model.sampled_noise(record) == pytest.approx(math.sqrt(2 * ktc + frozen), rel=1e-5)
+
+
+@pytest.mark.parametrize("scale", [2.0, 0.5])
+def test_stage_one_noise_enters_squared(scale):
+    record = model_record.record()
+    ktc, frozen = sampled_by_hand()
+    record["sampled"]["stage_one_rms"] *= scale
+    assert model.sampled_noise(record) == pytest.approx(math.sqrt(ktc + scale ** 2 * frozen), rel=1e-5)
+
+
+@pytest.mark.parametrize("value", [0.0, -100e-6, "100e-6", None, float("nan")])
+def test_garbled_stage_one_noise_fails(value):
+    record = model_record.record()
+    record["sampled"]["stage_one_rms"] = value
+    with pytest.raises(model.ParameterError, match="stage_one_rms"):
+        model.check(record)
 
 
 def test_noise_density_through_its_fit():
@@ -136,8 +202,39 @@ def test_pair_saturates_at_the_tail():
 
 def test_nonlinearity_grows_with_the_swing():
     record = model_record.record()
-    small, large = model.nonlinearity(record, 5e-3), model.nonlinearity(record, 40e-3)
+    small, large = model.nonlinearity(record, 0.1), model.nonlinearity(record, 0.8)
     assert 0 < small < large
+
+
+@pytest.mark.parametrize("span", [0.6, 1.2])
+def test_input_full_scale_gives_the_span(span):
+    record = model_record.record()
+    full_scale = model.input_full_scale(record, span)
+    ends = model.transfer(record, [-full_scale, full_scale])
+    assert ends[1] - ends[0] == pytest.approx(span, rel=1e-8)
+    # the ends compress, so more input than the small-signal gain asks for
+    assert full_scale > span / 2 / model.gain(record, "11")
+
+
+def test_small_span_follows_the_gain():
+    # 1 mV out at 22.774 dB, less the pair's r_o in each stage's degeneration,
+    # which the large-signal pair leaves out (1 + 1.1 mS x 1 kohm, not 1.11)
+    full_scale = model.input_full_scale(model_record.record(), 1e-3)
+    assert full_scale == pytest.approx(0.5e-3 / 10 ** (22.7740 / 20) / (2.11 / 2.1) ** 2, rel=1e-4)
+
+
+def test_span_beyond_the_tails_fails():
+    # both tails fully steered give about 1.47 V differential
+    with pytest.raises(model.ParameterError, match="span"):
+        model.input_full_scale(model_record.record(), 2.0)
+
+
+def test_figures_take_the_span():
+    record = model_record.record()
+    assert figures(record)["nonlin_pct"] == pytest.approx(100 * model.nonlinearity(record, 0.6), rel=1e-9)
+    wider = model.figures(model.check(record), span=0.8)["nonlin_pct"]
+    assert wider == pytest.approx(100 * model.nonlinearity(record, 0.8), rel=1e-9)
+    assert wider > figures(record)["nonlin_pct"]
 
 
 def test_inversion_level_inverts_its_law():
@@ -156,7 +253,8 @@ def test_record_of_the_builder_passes():
 
 
 @pytest.mark.parametrize("path", ["resistors.source_half", "switch.c_couple", "codes.11.stages.2.sides.n.gm",
-                                  "noise.1000000", "mismatch.gate2_mv", "codes.00.c_test"])
+                                  "noise.1000000", "mismatch.gate2_mv", "codes.00.c_test",
+                                  "sampled.stage_one_rms"])
 def test_missing_parameter_fails(path):
     record = model_record.record()
     parent = record
@@ -208,5 +306,6 @@ def test_main_prints_every_figure(tmp_path, capsys):
     assert model.main([str(path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     for name in ("gain_db_6", "gain_db_24", "transistor_gain_db_24", "gain_error_db", "offset_mv",
-                 "droop_mv_1ms", "droop_mv_10ms", "vn_nv", "ktc_uv", "noise_uv", "nonlin_pct"):
+                 "droop_mv_1ms", "droop_mv_10ms", "vn_nv", "sampled_uv", "sampled_ktc_uv",
+                 "sampled_stage_one_uv", "noise_uv", "nonlin_pct"):
         assert math.isfinite(float(printed[name]))

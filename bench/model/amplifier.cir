@@ -5,7 +5,8 @@
 * between each auto-zero switch and its stage's gates. Its current gives the
 * stage's input capacitance with the Miller part. The gate ties, C_T and the
 * auto-zero capacitors stay on the switch side of the probe. The gain code
-* comes from the parameters g1_level and g0_level.
+* comes from the parameters g1_level and g0_level. The sampling run closes
+* stage two's switch by altering vaz2.
 
 vdda vdda 0 {vdd}
 vssa vssa 0 0

@@ -26,7 +26,7 @@ CHARGE       = 1.602177e-19    # C
 KELVIN       = 273.15
 CODES        = ("00", "01", "10", "11")
 NOMINAL_DB   = {"00": 6, "01": 12, "10": 18, "11": 24}
-STEP_INPUT   = 18.75e-3        # V, the linearity staircase's end at 24 dB
+SPAN         = 0.6             # V, differential output span of the linearity row
 HOLD_TIMES   = (1e-3, 10e-3)   # s, bypass frames after auto-zero
 NOISE_SAMPLE = 100e3           # Hz
 FLICKER_LOW  = 1 / (2 * math.pi * 1e-6)   # Hz, auto-zero to sample is about 1 us
@@ -103,6 +103,7 @@ def check(record):
     positive(record, "f_3db")
     for point in ("10000", "100000", "1000000"):
         positive(record, f"noise.{point}")
+    positive(record, "sampled.stage_one_rms")
     number(record, "corner.temp")
     series(record, "mismatch.gate2_mv")
     series(record, "mismatch.pedestal_mv")
@@ -233,13 +234,25 @@ def droop(leakage, capacitance, hold):
 # Noise (estimates)
 # ------------------------------------------------------------------------------
 
-def sampled_noise(record, code="11"):
-    """kT/C left on both stages' gate nodes, input-referred rms, in V."""
+def sampled_terms(record):
+    """Input-referred variances (V^2) frozen on the gates when az2 falls at
+    24 dB: stage two's kT/C and stage one's output noise held on C2.
+
+    Stage one's own kT/C is left out. It is frozen when az1 falls, so it is
+    part of stage one's output while stage two still holds its loop, and C2
+    stores and cancels it with stage one's offset."""
     temperature = record["corner"]["temp"] + KELVIN
-    first, _ = attenuations(record, code)
-    first_variance = 2 * BOLTZMANN * temperature / gate_capacitance(record, code, "1") / first ** 2
-    second_variance = 2 * BOLTZMANN * temperature / gate_capacitance(record, code, "2") / gain_to_second_gate(record, code) ** 2
-    return math.sqrt(first_variance + second_variance)
+    _, second = attenuations(record, "11")
+    to_gate = gain_to_second_gate(record, "11")
+    return {
+        "ktc_stage_two": 2 * BOLTZMANN * temperature / gate_capacitance(record, "11", "2") / to_gate ** 2,
+        "stage_one":     (second * record["sampled"]["stage_one_rms"] / to_gate) ** 2,
+    }
+
+
+def sampled_noise(record):
+    """Sampled noise at 24 dB, input-referred rms, in V."""
+    return math.sqrt(sum(sampled_terms(record).values()))
 
 
 def noise_fit(record):
@@ -335,9 +348,26 @@ def transfer(record, inputs, code="11"):
     return np.array([stage_two.output(second * stage_one.output(first * value)) for value in inputs])
 
 
-def nonlinearity(record, full_scale=STEP_INPUT, code="11"):
+def input_full_scale(record, span=SPAN, code="11"):
+    """Input end of the staircase whose two ends lie span apart at the output.
+    It starts from the model's small-signal gain and is scaled by the span
+    it falls short of, a bounded number of times."""
+    full_scale = span / 2 / gain(record, code)
+    for _ in range(40):
+        ends = transfer(record, [-full_scale, full_scale], code)
+        reached = ends[1] - ends[0]
+        if not reached > 0:
+            raise ParameterError(f"the model's transfer gives no positive span at {full_scale:.4g} V in")
+        if abs(reached - span) <= 1e-9 * span:
+            return full_scale
+        full_scale *= span / reached
+    raise ParameterError(f"no input full scale gives an output span of {span:.4g} V")
+
+
+def nonlinearity(record, span=SPAN, code="11"):
     """Largest departure of the middle three of five levels from the end line,
     over the span, as the linearity bench measures it."""
+    full_scale = input_full_scale(record, span, code)
     levels = transfer(record, [-full_scale, -full_scale / 2, 0.0, full_scale / 2, full_scale], code)
     span = levels[-1] - levels[0]
     departures = [abs(levels[index] - (levels[0] + index / 4 * span)) for index in (1, 2, 3)]
@@ -348,7 +378,7 @@ def nonlinearity(record, full_scale=STEP_INPUT, code="11"):
 # Figures
 # ------------------------------------------------------------------------------
 
-def figures(record):
+def figures(record, span=SPAN):
     values = {}
     for code in CODES:
         values[f"gain_db_{NOMINAL_DB[code]}"] = decibels(gain(record, code))
@@ -361,9 +391,13 @@ def figures(record):
     for hold in HOLD_TIMES:
         values[f"droop_mv_{hold * 1e3:.0f}ms"] = 1e3 * droop(leakage, capacitance, hold)
     values["vn_nv"] = 1e9 * noise_density(record, NOISE_SAMPLE)
-    values["ktc_uv"] = 1e6 * sampled_noise(record)
-    values["noise_uv"] = 1e6 * math.hypot(sampled_noise(record), amplifying_noise(record))
-    values["nonlin_pct"] = 100 * nonlinearity(record)
+    terms = sampled_terms(record)
+    sampled = math.sqrt(sum(terms.values()))
+    values["sampled_uv"] = 1e6 * sampled
+    values["sampled_ktc_uv"] = 1e6 * math.sqrt(terms["ktc_stage_two"])
+    values["sampled_stage_one_uv"] = 1e6 * math.sqrt(terms["stage_one"])
+    values["noise_uv"] = 1e6 * math.hypot(sampled, amplifying_noise(record))
+    values["nonlin_pct"] = 100 * nonlinearity(record, span)
     return values
 
 

@@ -32,6 +32,14 @@ AC_FREQUENCY = 100e3
 NOISE_POINTS = (10e3, 100e3, 1e6)
 LEVELS = ("g1p", "o1p", "inp", "cm1", "g2p", "outp")   # DC of the 24 dB operating point
 SEEDS = 10
+
+# Stage one's output noise frozen on C2 is integrated from the auto-zero's
+# high-pass corner, below which it is still there at the sample and cancels,
+# to 1 GHz. That must lie a hundred times past stage one's bandwidth, so that
+# less than 1% of a single pole's noise is cut off.
+FROZEN_LOW    = model.FLICKER_LOW
+FROZEN_HIGH   = 1e9
+FROZEN_MARGIN = 100
 NGSPICE_MINUTES = 10
 
 
@@ -206,6 +214,36 @@ def read_amplifier(values, names_by_code, run="amplifier"):
 
 
 # ------------------------------------------------------------------------------
+# Stage one's output noise, stage two in auto-zero
+# ------------------------------------------------------------------------------
+
+def sampling_control(vddd):
+    return "\n".join([
+        ".control", "set num_threads=1", "set noaskquit",
+        f"alter vg1 dc = {vddd}", f"alter vg0 dc = {vddd}", f"alter vaz2 dc = {vddd}", "op",
+        f"ac dec 20 10k {FROZEN_HIGH:g}",
+        "let response = mag(v(o1p)-v(o1n))/mag(v(inp)-v(inn))",
+        "let level = response[0]/sqrt(2)",
+        "meas ac stage_one_f_3db when response=level fall=1",
+        "print stage_one_f_3db",
+        f"noise v(o1p,o1n) vin dec 20 {FROZEN_LOW:g} {FROZEN_HIGH:g}",
+        "let stage_one_rms = onoise_total",
+        "print stage_one_rms",
+        "quit", ".endc", ".end"]) + "\n"
+
+
+def read_sampling(values, run="sampling"):
+    bandwidth = take(values, "stage_one_f_3db", run)
+    rms = take(values, "stage_one_rms", run)
+    if not bandwidth > 0 or not rms > 0:
+        raise RunError(f"{run}: stage one gives no bandwidth or no output noise ({bandwidth:g} Hz, {rms:g} V)")
+    if FROZEN_MARGIN * bandwidth > FROZEN_HIGH:
+        raise RunError(f"{run}: stage one's bandwidth {bandwidth:.3g} Hz is too near the "
+                       f"{FROZEN_HIGH:.3g} Hz end of the noise integral")
+    return {"stage_one_rms": rms, "stage_one_f_3db": bandwidth, "low": FROZEN_LOW, "high": FROZEN_HIGH}
+
+
+# ------------------------------------------------------------------------------
 # Switch cell and unit resistors
 # ------------------------------------------------------------------------------
 
@@ -285,6 +323,12 @@ def main(argv=None):
                     {"g1_level": 0, "g0_level": 0, "vddd": vddd})
         text += f".option sparse\n.include {DECKS / 'amplifier.cir'}\n" + control
         record = read_amplifier(run_deck(folder, "amplifier", text), names_by_code)
+
+        # stage one into stage two in auto-zero
+        text = head("lomar-vga model run: stage one's output noise, stage two in auto-zero", header, cells_file,
+                    {"g1_level": 0, "g0_level": 0, "vddd": vddd})
+        text += f".option sparse\n.include {DECKS / 'amplifier.cir'}\n" + sampling_control(vddd)
+        record["sampled"] = read_sampling(run_deck(folder, "sampling", text))
 
         # switch cell and units
         levels = record["levels"]

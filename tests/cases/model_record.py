@@ -36,4 +36,5 @@ def record():
         "noise": {"10000": (400e-18 * 6) ** 0.5, "100000": (400e-18 * 1.5) ** 0.5, "1000000": (400e-18 * 1.05) ** 0.5},
         "corner": {"name": "typical", "vdd": 1.8, "temp": 26.85},
         "mismatch": {"gate2_mv": [1.0, 1.0, 1.0], "pedestal_mv": [0.0, 0.0, 0.0]},
+        "sampled": {"stage_one_rms": 100e-6, "stage_one_f_3db": 5e6, "low": 159e3, "high": 1e9},
     })
