@@ -147,7 +147,7 @@ def test_every_row_in_order(runs):
     names = [entry.row.name for entry in found.items]
     assert names == ["wakeup", "gain_6db", "gain_12db", "gain_18db", "gain_24db", "offset", "offset_stretch",
                      "noise", "cmfb_pm", "idd_active", "idd_pd", "linearity", "model_gain", "logic_bench",
-                     "noise_hot", "stage_gain"]
+                     "noise_hot", "linearity_span", "stage_gain"]
     assert found.names == ["lomar_vga", "vga_slice"]
 
 
@@ -347,11 +347,71 @@ def test_agreement_table_pairs_model_and_frame(runs):
     # unit, then model and transistors at typical, slow_cold and fast_hot
     assert lines[start + 2:start + 8] == [f"     - {model_db}", "     - 24.100", f"     - {model_db}", "     - 24.400",
                                           f"     - {model_db}", "     - 23.200"]
-    start = lines.index("   * - sampled kT/C, input-referred")
+    start = lines.index("   * - sampled noise, input-referred")
     assert lines[start + 3] == "     - \\-"
 
 
-def test_gains_to_a_hundredth_of_a_decibel():
-    assert datasheet.gain_text(11.443) == "11.44"
-    assert datasheet.gain_text(-11.447) == "-11.45"
-    assert datasheet.gain_text(0.00443) == "0.00443"
+def test_agreement_nonlinearity_over_the_bench_span(runs):
+    # the case's spans are 602, 604 and 606 mV at typical, slow_cold and fast_hot
+    records = datasheet.model_records(runs)
+    lines = datasheet.render_agreement(sheet(runs), records).splitlines()
+    start = lines.index("   * - nonlinearity at 24 dB")
+    for column, (corner, span) in enumerate((("typical", 0.602), ("slow_cold", 0.604), ("fast_hot", 0.606))):
+        expected = 100 * datasheet.model.nonlinearity(records[corner][1], span)
+        assert lines[start + 2 + 2 * column] == f"     - {datasheet.number_text(expected)}"
+
+
+# ------------------------------------------------------------------------------
+# Linearity span
+# ------------------------------------------------------------------------------
+
+def span_values(runs):
+    found = sheet(runs)
+    row = next(row for config in found.configs for row in config.rows if row.name == "linearity_span")
+    return row, found.values["lomar_vga"]["linearity_span"]
+
+
+def test_spans_by_corner(runs):
+    spans = datasheet.linearity_spans(*span_values(runs))
+    assert spans == pytest.approx({"typical": 0.602, "slow_cold": 0.604, "fast_hot": 0.606})
+
+
+def test_span_missing_at_a_corner_fails(runs):
+    text = values_file(runs).read_text().replace("linearity_span,slow_cold,604.0,mV,schematic\n", "")
+    values_file(runs).write_text(text)
+    with pytest.raises(DatasheetError, match="0 values at slow_cold"):
+        datasheet.linearity_spans(*span_values(runs))
+
+
+def test_span_missing_fails_the_command(tmp_path, runs, capsys):
+    text = values_file(runs).read_text().replace("linearity_span,fast_hot,606.0,mV,schematic\n", "")
+    values_file(runs).write_text(text)
+    assert run_main(tmp_path, runs) == 1
+    assert "at fast_hot" in capsys.readouterr().err
+    assert not (tmp_path / "doc").exists()
+
+
+def test_span_of_two_values_at_a_corner_fails(runs):
+    with values_file(runs).open("a") as handle:
+        handle.write("linearity_span,typical,580.0,mV,schematic\n")
+    with pytest.raises(DatasheetError, match="2 values at typical"):
+        datasheet.linearity_spans(*span_values(runs))
+
+
+def test_garbled_span_fails(runs):
+    text = values_file(runs).read_text().replace("linearity_span,typical,602.0", "linearity_span,typical,six")
+    values_file(runs).write_text(text)
+    with pytest.raises(DatasheetError, match="not a number"):
+        sheet(runs)
+
+
+def test_model_departure_ends_on_the_span(runs):
+    # 201 points over 2.5 times the staircase's end: its ends are points 60 and 140
+    record = datasheet.model_records(runs)["typical"][1]
+    output, departures = datasheet.departure(record, 0.602)
+    assert output[140] == pytest.approx(301.0, rel=1e-6)
+    assert output[60] == pytest.approx(-301.0, rel=1e-6)
+    assert departures[60] == pytest.approx(0.0, abs=1e-9)
+    assert departures[140] == pytest.approx(0.0, abs=1e-9)
+    assert departures[100] == pytest.approx(0.0, abs=1e-9)
+    assert abs(departures[80]) > 0.01

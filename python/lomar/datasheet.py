@@ -54,7 +54,6 @@ NOISE_RANGE  = (1e3, 10e6)    # Hz
 NOISE_TICKS  = (10, 20, 30, 40, 60, 100, 200, 300)    # nV/rtHz
 SWEEP_REACH  = 2.5            # times the linearity staircase's end
 SWEEP_POINTS = 201
-SPAN_MV      = 300.0          # mV, half the 600 mVpp of the linearity row
 OUTPUT_REACH = 650.0          # mV, plot limit
 
 WHERE = re.compile(r"^(?P<corner>[A-Za-z]\w*)(?P<changes>(?: [\w.]+=\S+)*)(?: sample \d+)?"
@@ -460,6 +459,20 @@ def corner_values(values, corner):
     return [value.value for value in values if value.corner == corner]
 
 
+def linearity_spans(row, values):
+    """Output span (V) of the linearity bench at each corner, from its row."""
+    spans = {}
+    for corner in CORNERS:
+        found = corner_values(values, corner)
+        if len(found) != 1:
+            raise DatasheetError(f"row {row.name} has {len(found)} values at {corner}, not one, "
+                                 "so the model has no span of the linearity bench there")
+        if not found[0] > 0:
+            raise DatasheetError(f"row {row.name} gives no positive span at {corner}: {found[0]}")
+        spans[corner] = found[0] * 1e-3
+    return spans
+
+
 # ------------------------------------------------------------------------------
 # Plots
 # ------------------------------------------------------------------------------
@@ -521,7 +534,7 @@ def plot_noise(records, limit, out):
             raise DatasheetError(f"{path}: {error}") from error
         points = sorted((float(frequency), value) for frequency, value in record["noise"].items())
         axis.loglog(frequencies, density * 1e9, color=COLOURS[corner], linewidth=1,
-                    label=f"{corner}, model (sampled kT/C {sampled * 1e6:.1f} uV rms, not included)")
+                    label=f"{corner}, model (sampled noise {sampled * 1e6:.1f} uV rms, not included)")
         axis.loglog([point[0] for point in points], [point[1] * 1e9 for point in points], linestyle="none",
                     marker=MARKERS[corner], markerfacecolor="none", color=COLOURS[corner],
                     label=f"{corner}, .noise points")
@@ -533,7 +546,7 @@ def plot_noise(records, limit, out):
     axis.yaxis.set_major_formatter(ticker.ScalarFormatter())
     axis.yaxis.set_minor_formatter(ticker.NullFormatter())
     axis.set_title("Model input noise density at 24 dB, from .noise of the amplifying phase, "
-                   "without the sampled kT/C", fontsize=10)
+                   "without the sampled noise", fontsize=10)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("input noise density (nV/rtHz)")
     axis.grid(True, which="both", linewidth=0.3)
@@ -543,10 +556,10 @@ def plot_noise(records, limit, out):
     pyplot.close(figure)
 
 
-def departure(record):
-    """Output (mV) and departure from the end-point line of the 600 mVpp
-    staircase (% of its span), over the sweep."""
-    step = model.STEP_INPUT
+def departure(record, span):
+    """Output (mV) and departure from the end-point line of the staircase
+    whose ends lie span (V) apart (% of the span), over the sweep."""
+    step = model.input_full_scale(record, span)
     inputs = np.linspace(-SWEEP_REACH, SWEEP_REACH, SWEEP_POINTS) * step
     outputs = model.transfer(record, inputs)
     ends = model.transfer(record, [-step, step])
@@ -555,41 +568,43 @@ def departure(record):
     return outputs * 1e3, 100 * (outputs - line) / abs(span)
 
 
-def plot_linearity(records, nonlinearity, limit, out):
+def plot_linearity(records, nonlinearity, spans, limit, out):
     figure, (whole, inner) = pyplot.subplots(2, 1, figsize=SIZE, dpi=DPI)
     for corner, (path, record) in records.items():
+        half = spans[corner] * 1e3 / 2
         try:
-            output, departures = departure(record)
-            figure_pct = 100 * model.nonlinearity(record)
+            output, departures = departure(record, spans[corner])
+            figure_pct = 100 * model.nonlinearity(record, spans[corner])
         except model.ParameterError as error:
             raise DatasheetError(f"{path}: {error}") from error
         for axis in (whole, inner):
             axis.plot(output, departures, color=COLOURS[corner], linewidth=1,
-                      label=f"{corner}, model ({figure_pct:.3f}%)")
+                      label=f"{corner}, model ({figure_pct:.3f}% over {2 * half:.1f} mV)")
+            for edge in (-half, half):
+                axis.axvline(edge, color=COLOURS[corner], linestyle=":", linewidth=0.8)
         measured = corner_values(nonlinearity, corner)
         if not measured:
             inner.plot([], [], linestyle="none", label=f"{corner}, transistors not run")
         for value in measured:
-            inner.plot([-SPAN_MV, SPAN_MV], [value, value], color=COLOURS[corner], linestyle="--", linewidth=0.8,
+            inner.plot([-half, half], [value, value], color=COLOURS[corner], linestyle="--", linewidth=0.8,
                        marker=MARKERS[corner], markevery=[0, 1], markerfacecolor="none",
                        label=f"{corner}, transistors ({value:.3f}%)")
-            inner.plot([-SPAN_MV, SPAN_MV], [-value, -value], color=COLOURS[corner], linestyle="--", linewidth=0.8,
+            inner.plot([-half, half], [-value, -value], color=COLOURS[corner], linestyle="--", linewidth=0.8,
                        marker=MARKERS[corner], markevery=[0, 1], markerfacecolor="none")
 
     for axis in (whole, inner):
-        for edge in (-SPAN_MV, SPAN_MV):
-            axis.axvline(edge, color="tab:gray", linestyle=":", linewidth=0.8)
         axis.set_ylabel("departure (% of span)")
         axis.grid(True, linewidth=0.3)
     if limit is not None:
         for level in (-limit, limit):
             inner.axhline(level, color="black", linewidth=0.8)
     whole.set_xlim(-OUTPUT_REACH, OUTPUT_REACH)
-    inner.set_xlim(-1.1 * SPAN_MV, 1.1 * SPAN_MV)
+    reach = 1.1e3 * max(spans.values()) / 2
+    inner.set_xlim(-reach, reach)
     bound = 1.3 * max([limit or 0.0] + [value.value for value in nonlinearity])
     inner.set_ylim(-bound, bound)
-    whole.set_title("Model transfer at 24 dB: departure from the end-point line of the 600 mVpp span "
-                    "(dotted), in % of the span", fontsize=10)
+    whole.set_title("Model transfer at 24 dB: departure from the end-point line over the linearity "
+                    "bench's span at each corner (dotted), in % of the span", fontsize=10)
     inner.set_title("Within the span: transistors' largest departure (linearity bench) dashed, "
                     "row limit in black", fontsize=10)
     inner.set_xlabel("differential output (mV)")
@@ -609,8 +624,11 @@ AGREEMENT_INTRO = ("The model's figures at each corner come from the parameter r
                    "the frame bench, a step through the whole frame, and the row model_gain "
                    "compares the model with the model bench's own AC run of the transistors at "
                    "24 dB. The transistors' offset is the larger bound of mean and three sigma of "
-                   "30 seeds, the model's is mean plus three sigma of its 10 seeds. A dash marks "
-                   "a figure that only the model gives.")
+                   "30 seeds, the model's is mean plus three sigma of its 10 seeds. The model's "
+                   "nonlinearity is taken over the span that the linearity bench reached at the "
+                   "same corner. The sampled noise is what is frozen when az2 falls, stage two's "
+                   "kT/C and stage one's output noise held on C2, both referred to the input. A "
+                   "dash marks a figure that only the model gives.")
 
 # figure, unit, the model's figure, the transistors' row or record figure
 AGREEMENT = [(f"gain at {setting} dB", "dB", f"gain_db_{setting}", f"row:gain_{setting}db")
@@ -619,8 +637,10 @@ AGREEMENT = [(f"gain at {setting} dB", "dB", f"gain_db_{setting}", f"row:gain_{s
     ("residual offset", "mV", "offset_mv", "row:offset"),
     ("input noise at 100 kHz", "nV/rtHz", "vn_nv", "row:noise"),
     ("nonlinearity at 24 dB", "%", "nonlin_pct", "row:linearity"),
-    ("sampled kT/C, input-referred", "uV", "ktc_uv", None),
-    ("noise with kT/C, rms", "uV", "noise_uv", None),
+    ("sampled noise, input-referred", "uV", "sampled_uv", None),
+    ("stage two's kT/C in it", "uV", "sampled_ktc_uv", None),
+    ("stage one's noise on C2 in it", "uV", "sampled_stage_one_uv", None),
+    ("noise with the sampled part, rms", "uV", "noise_uv", None),
     ("gate droop in 1 ms", "mV", "droop_mv_1ms", None),
 ]
 
@@ -644,12 +664,16 @@ def agreement_text(value, unit):
 
 def render_agreement(sheet, records):
     values = sheet.values[MODEL_CONFIG]
+    spans = figure_rows(sheet)[3]
     lines = [".. Written by python/lomar/datasheet.py from the sign-off runs; do not edit.",
              "", wrap(runs_sentence(sheet.version, [MODEL_CONFIG])), "", wrap(AGREEMENT_INTRO), "",
              ".. list-table::", "   :header-rows: 1", "", "   * - figure", "     - unit"]
     for corner in CORNERS:
         lines += [f"     - {corner}, model", f"     - {corner}, transistors"]
-    figures = {corner: model.figures(records[corner][1]) for corner in CORNERS}
+    try:
+        figures = {corner: model.figures(records[corner][1], spans[corner]) for corner in CORNERS}
+    except model.ParameterError as error:
+        raise DatasheetError(f"model figures: {error}") from error
     for title, unit, name, source in AGREEMENT:
         lines += [f"   * - {title}", f"     - {rst_escape(unit)}"]
         for corner in CORNERS:
@@ -682,7 +706,7 @@ def figure_rows(sheet):
         if row.minimum is None or row.maximum is None:
             raise DatasheetError(f"{config.path}: row {row.name} needs both limits for the gain plot")
         gains[setting] = (row, found)
-    return gains, of("noise.vn_nv")[0], of("linearity.nonlin_pct")
+    return gains, of("noise.vn_nv")[0], of("linearity.nonlin_pct"), linearity_spans(*of("linearity.span_mv"))
 
 
 def picture(draw, *args):
@@ -698,10 +722,10 @@ def picture(draw, *args):
 def plots(runs, sheet):
     """PNG bytes of the three plots, by file name."""
     records = model_records(runs)
-    gains, noise_row, (linearity_row, nonlinearity) = figure_rows(sheet)
+    gains, noise_row, (linearity_row, nonlinearity), spans = figure_rows(sheet)
     return {"gain_code.png": picture(plot_gain, records, gains),
             "noise.png": picture(plot_noise, records, noise_row.maximum),
-            "linearity.png": picture(plot_linearity, records, nonlinearity, linearity_row.maximum)}
+            "linearity.png": picture(plot_linearity, records, nonlinearity, spans, linearity_row.maximum)}
 
 
 def main(argv=None):
