@@ -123,6 +123,79 @@ def test_inverted_output_has_no_gain_and_fails():
 
 
 # ------------------------------------------------------------------------------
+# tm_step records
+# ------------------------------------------------------------------------------
+
+# gain_db_24 of signoff sim signoff/lomar_vga.toml frame --corner CORNER -j 2,
+# commit 7d6c167, slice leaves extracted
+FRAME_GAIN_DB = {"typical": 23.593, "slow_cold": 23.6609, "fast_hot": 23.4420}
+STEP_TOLERANCE_DB = 0.1
+
+
+def test_injected_step_by_hand():
+    # 0.24 V x 0.9975 x 99.405 fF/(4 x 508.805 fF + 89.45 fF), C = 2.0 fF/um2 (w + 0.15 um)^2
+    assert tester.injected_step_mv(1.8) == pytest.approx(11.2006, abs=1e-3)
+    assert tester.injected_step_mv(1.62) == pytest.approx(10.0805, abs=1e-3)
+    assert tester.injected_step_mv(1.98) / tester.injected_step_mv(1.62) == pytest.approx(1.98 / 1.62)
+
+
+def test_tm_step_records_give_the_known_figures():
+    device = tester.read_device(CASES / "tm_step.csv")
+    assert device.errors == []
+    result = tester.summarize(device, tester.load_limits())
+    assert_known(result.settings)
+    assert [result.settings[code].records for code in records.CODES] == [4, 3, 3, 4]
+
+    supplies = sorted({(record.supply, round(record.step, 4)) for record in device.records
+                       if record.injected})
+    assert supplies == [(1.62, 10.0805), (1.8, 11.2006)]
+
+
+def test_tm_step_command_prints_each_supply():
+    result = command(CASES / "tm_step.csv")
+    assert result.returncode == 0, result.stderr
+    assert "tm_step: 2 records at vdda 1.620 V, step 10.0805 mV" in result.stdout
+    assert "tm_step: 3 records at vdda 1.800 V, step 11.2006 mV" in result.stdout
+    assert result.stdout.rstrip().endswith("result: pass")
+
+
+@pytest.mark.parametrize("first, second", [(1.7, 1.9), (1.9, 1.7)])
+def test_tm_step_reads_the_supply_line_above_it(tmp_path, first, second):
+    lines = ["device,LV0142", f"vdda_V,{first}", records.HEADER, "1,11,tm_step,0,150",
+             f"vdda_V,{second}", "2,11,tm_step,0,150", "3,00,10,0,20"]
+    path = tmp_path / "supplies.csv"
+    path.write_text("\n".join(lines) + "\n")
+    device = tester.read_device(path)
+    assert [(record.number, record.supply) for record in device.records] == \
+        [(1, first), (2, second), (3, None)]
+    assert device.records[0].step == pytest.approx(tester.injected_step_mv(first))
+    assert device.records[2].step == 10
+
+
+def step_case(corner):
+    reason = {
+        "slow_cold": "C_T/C_az is 2% above typical at the kit's high capacitors, so the "
+                     "typical step reads 23.823 dB against the frame's 23.661 dB (+0.162 dB)",
+        "fast_hot":  "C_T/C_az is 2% below typical at the kit's low capacitors, so the "
+                     "typical step reads 23.252 dB against the frame's 23.442 dB (-0.190 dB)",
+    }
+    if corner in reason:
+        return pytest.param(corner, marks=pytest.mark.xfail(reason=reason[corner], strict=True))
+    return corner
+
+
+@pytest.mark.parametrize("corner", [step_case(corner) for corner in records.TESTSTEP])
+def test_teststep_bench_gives_the_frame_gain(corner):
+    path = CASES / f"teststep_{corner}.csv"
+    device = tester.read_device(path)
+    missing = [text for _, text in device.errors if "no usable record of code" in text]
+    assert len(missing) == 3 and len(device.errors) == 3
+
+    gain = tester.settings(device.records)["11"].gain_db
+    assert gain == pytest.approx(FRAME_GAIN_DB[corner], abs=STEP_TOLERANCE_DB)
+
+
+# ------------------------------------------------------------------------------
 # Worst figures, each case with its twin in the other order
 # ------------------------------------------------------------------------------
 
@@ -198,6 +271,20 @@ BAD = {
                           (17, "13", r"not used, the column header on line 16 is wrong"),
                           (18, "14", r"not used, the column header on line 16 is wrong")],
                          (3, 3, 3, 3)),
+    "tm_step_no_supply":      ([(16, "13", r"tm_step record with no supply line above it")],
+                               (3, 3, 3, 3)),
+    "tm_step_garbled_supply": ([(16, None, r"garbled, vdda_V 1\.8x0 is not a number"),
+                                (17, "13", r"not used, the supply line on line 16 is wrong")],
+                               (3, 3, 3, 3)),
+    "tm_step_supply_unit":    ([(16, None, r"supply vdda_mV has unit mV, V expected"),
+                                (17, "13", r"not used, the supply line on line 16 is wrong")],
+                               (3, 3, 3, 3)),
+    "tm_step_supply_range":   ([(16, None, r"supply 18 V outside the operating range "
+                                           r"1\.62 to 1\.98 V"),
+                                (17, "13", r"not used, the supply line on line 16 is wrong")],
+                               (3, 3, 3, 3)),
+    "tm_step_garbled":        ([(17, "13", r"garbled, step_mV tm-step is not a number or tm_step")],
+                               (3, 3, 3, 3)),
 }
 
 

@@ -6,8 +6,21 @@
 
 At the start of each frame the tester auto-zeroes the amplifier with its inputs
 at rest. It then applies a known differential step at the input, or injects one
-of about 10 mV through tm_step, and samples the differential output before and
-after the step. Every such frame is one record.
+through tm_step, and samples the differential output before and after the step.
+Every such frame is one record.
+
+The tm_step step is charge through C_T onto stage one's gates, which C_az
+couples to the input. Its input-referred size is the step of the test taps
+times the capacitor ratio,
+
+    step = 2 vdda/15 x k_div x C_T/(C_az + C_gi)
+
+where k_div is the loss of the divider's switch and C_gi the extracted wiring
+between each gate and its own input, less that to the other input. The input
+pair's gate capacitance loads the injected step and an input step alike, so it
+drops out. The constants below (Injected step) hold the kit's typical MIM
+figures, so the step is 6.22 mV per volt of vdda. The process spread of the
+MIM edge term moves the ratio by about 2%, which the tester cannot see.
 
 Record file
 -----------
@@ -22,17 +35,27 @@ line per record:
     1,10,10.0000,1.2939,83.7077
     2,00,10.0000,0.8422,21.2831
 
+A tm_step record has tm_step in place of its step. Its step is taken from the
+supply at which the device was tested, given on a supply line above it:
+
+    device,LV0102
+    vdda_V,1.800
+    record,code,step_mV,before_mV,after_mV
+    1,11,tm_step,-0.0050,169.2434
+
 The columns are these, in this order, with the units written in the header:
 
     column     unit  content
     record     -     record number, a whole number from 1, once in the file
     code       -     gain code g[1:0], one of 00 (6 dB), 01 (12 dB), 10 (18 dB), 11 (24 dB)
-    step_mV    mV    differential input step, greater than zero
+    step_mV    mV    differential input step, greater than zero, or tm_step
     before_mV  mV    differential output before the step
     after_mV   mV    differential output after the step
 
 A column header line may appear again further down, for example above records
-that a retest appends. It applies to the records below it.
+that a retest appends. It applies to the records below it. So does a supply
+line (vdda_V and the supply in volts, within the operating range of 1.62 to
+1.98 V), which only tm_step records read.
 
 Figures
 -------
@@ -58,6 +81,8 @@ line, and then no copy is used), garbled (a field that is not a decimal number,
 a record number that is not a whole number, a code that is not made of bits, or
 too many fields), of unknown code (bits, but not one of the four codes), of zero
 or negative step, or below a column header with a wrong unit or a wrong column.
+A tm_step record is also rejected with no supply line above it, or below a
+supply line that is garbled, of a wrong unit or outside the operating range.
 A code with no usable record is an error at the end of the file. Every error
 names the file and the line, and the record where there is one. The figures of
 every good record are still reported.
@@ -90,8 +115,39 @@ HEADER       = ",".join(name if unit is None else f"{name}_{unit}" for name, uni
 NUMBER       = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 WHOLE        = re.compile(r"\d+")
 BITS         = re.compile(r"[01]+")
+INJECTED     = "tm_step"
+SUPPLY       = ("vdda", "V")
+SUPPLY_RANGE = (1.62, 1.98)     # V
 LIMITS_FILE  = limits.LIMITS_FILE
 LimitsError  = limits.LimitsError
+
+
+# ------------------------------------------------------------------------------
+# Injected step
+# ------------------------------------------------------------------------------
+# Re-derive these after a change of netlist/step_div.sp, netlist/az_switch.sp
+# or the slice's layout. AZ_COUPLING_FF is the mean of the extracted gp-inp and
+# gn-inn wiring of az_switch less the mean of gp-inn and gn-inp.
+
+MIM_CA_FF_UM2   = 2.0           # sw_cap_mim_ca, typical
+MIM_DW_UM       = 0.15          # sw_cap_mim_dw, typical
+TEST_CAP_UM     = 6.9           # C_T, one square unit
+AZ_CAP_UM       = 15.8          # C_az, square unit
+AZ_CAP_UNITS    = 4
+AZ_COUPLING_FF  = 89.45
+TAP_STEP        = 2 / 15        # of vdda, differential plate step
+DIVIDER_LOSS    = 0.9975        # 240 ohm switch above a 100 kohm string
+
+
+def mim_ff(side):
+    """Capacitance of a square MIM unit, area and edge terms of the kit's model."""
+    return MIM_CA_FF_UM2 * (side + MIM_DW_UM) ** 2
+
+
+def injected_step_mv(vdda):
+    """Input-referred differential tm_step step at supply vdda in volts."""
+    coupling = AZ_CAP_UNITS * mim_ff(AZ_CAP_UM) + AZ_COUPLING_FF
+    return 1e3 * TAP_STEP * DIVIDER_LOSS * vdda * mim_ff(TEST_CAP_UM) / coupling
 
 
 @dataclass
@@ -102,6 +158,11 @@ class Record:
     before: float
     after: float
     line: int
+    supply: float | None = None
+
+    @property
+    def injected(self):
+        return self.supply is not None
 
 
 @dataclass
@@ -154,8 +215,30 @@ def number_field(text, column):
     return float(text), None
 
 
-def parse_record(fields, line):
-    """A record from the fields of one line, or the reason it is rejected."""
+def parse_supply(fields):
+    """Supply in volts from a supply line, or the reason it cannot be used."""
+    name, unit = SUPPLY
+    label = f"{name}_{unit}"
+    if len(fields) != 2:
+        return None, f"supply line has {len(fields)} fields, {label},VOLTS expected"
+    given_name, _, given_unit = fields[0].partition("_")
+    if given_name != name:
+        return None, f"supply {fields[0]} where {label} is expected"
+    if given_unit != unit:
+        return None, f"supply {fields[0]} has unit {given_unit or '(none)'}, {unit} expected"
+    value, problem = number_field(fields[1], label)
+    if problem:
+        return None, problem
+    low, high = SUPPLY_RANGE
+    if not low <= value <= high:
+        return None, f"supply {value:g} V outside the operating range {low:g} to {high:g} V"
+    return value, None
+
+
+def parse_record(fields, line, supply=None):
+    """A record from the fields of one line, or the reason it is rejected.
+
+    supply is the supply in volts in force for a tm_step record, or None."""
     if len(fields) < len(COLUMNS):
         return None, f"truncated, {len(fields)} fields, {len(COLUMNS)} expected"
     if len(fields) > len(COLUMNS):
@@ -169,16 +252,28 @@ def parse_record(fields, line):
     if code not in CODES:
         return None, f"unknown code {code}, one of {' '.join(CODES)} expected"
 
+    columns = COLUMNS[2:]
+    injected = values[0] == INJECTED
+    if injected:
+        values, columns = values[1:], columns[1:]
     numbers = []
-    for text, (name, unit) in zip(values, COLUMNS[2:]):
+    for text, (name, unit) in zip(values, columns):
         value, problem = number_field(text, f"{name}_{unit}")
+        if problem and name == "step":
+            problem += f" or {INJECTED}"
         if problem:
             return None, problem
         numbers.append(value)
-    step, before, after = numbers
-    if step <= 0:
-        return None, f"step {step:g} mV, a step greater than zero expected"
-    return Record(int(label), code, step, before, after, line), None
+
+    if not injected:
+        step, before, after = numbers
+        if step <= 0:
+            return None, f"step {step:g} mV, a step greater than zero expected"
+        return Record(int(label), code, step, before, after, line), None
+    if supply is None:
+        return None, f"{INJECTED} record with no supply line above it"
+    before, after = numbers
+    return Record(int(label), code, injected_step_mv(supply), before, after, line, supply), None
 
 
 def split_lines(data):
@@ -208,6 +303,7 @@ def read_device(path):
 
     named = False
     header = None             # (line, problem) of the header in force
+    supply = None             # (line, volts or None, problem) of the supply line in force
     numbers = {}              # record number -> lines
     for line, raw in lines:
         try:
@@ -249,17 +345,30 @@ def read_device(path):
             header = (line, problem)
             continue
 
+        # supply line
+        if fields[0].startswith(SUPPLY[0]):
+            volts, problem = parse_supply(fields)
+            if last_cut:
+                problem = "supply line cut off before its end of line"
+            if problem:
+                device.error(line, problem)
+            supply = (line, volts, problem)
+            continue
+
         # record
         label = fields[0] or "(empty)"
         if WHOLE.fullmatch(fields[0]):
             numbers.setdefault(int(fields[0]), []).append(line)
-        record, problem = parse_record(fields, line)
+        injected = len(fields) > 2 and fields[2] == INJECTED
+        record, problem = parse_record(fields, line, supply[1] if supply else None)
         if header is None:
             problem = "no column header above it"
         elif header[1]:
             problem = f"not used, the column header on line {header[0]} is wrong"
         elif last_cut:
             problem = "truncated, the file ends before the end of the line"
+        elif injected and supply and supply[2]:
+            problem = f"not used, the supply line on line {supply[0]} is wrong"
         if problem:
             device.error(line, problem, label)
             device.rejected += 1
@@ -444,6 +553,17 @@ def report(summary, limits):
     lines = [
         f"device {device.name}  ({device.path})",
         f"records: {len(device.records)} used, {device.rejected} rejected",
+    ]
+
+    # injected steps, one line a supply
+    supplies = sorted({record.supply for record in device.records if record.injected})
+    for volts in supplies:
+        count = sum(record.supply == volts for record in device.records)
+        plural = "s" if count > 1 else ""
+        lines.append(f"tm_step: {count} record{plural} at vdda {volts:.3f} V, "
+                     f"step {injected_step_mv(volts):.4f} mV")
+
+    lines += [
         "",
         "code  setting  records      gain     error      step    offset",
         "           dB                 dB        dB        dB        mV",

@@ -4,13 +4,16 @@
 
 """Writes the step record files under tests/cases/tester/.
 
-Run as python3 tests/cases/tester_records.py. Every file it writes says so in
-its first line. Each good record is exact to the 0.1 uV of its four decimals,
-so every code gives its gain and offset whichever of its records are used."""
+Run as PYTHONPATH=python python3 tests/cases/tester_records.py. Every file it
+writes says so in its first line. Each good record is exact to the 0.1 uV of
+its four decimals, so every code gives its gain and offset whichever of its
+records are used."""
 
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+from lomar.tester import injected_step_mv
 
 FOLDER  = Path(__file__).resolve().parent / "tester"
 MARK    = "# written by tests/cases/tester_records.py"
@@ -38,6 +41,12 @@ class Device:
         return [self.row(code, STEPS[index]) for index in range(rounds)
                 for code in ORDER if code not in skip]
 
+    def injected_row(self, code, vdda):
+        """A tm_step record at supply vdda in volts."""
+        before = self.offset_mv[code] * self.gain(code)
+        after = before + injected_step_mv(vdda) * self.gain(code)
+        return f"{{n}},{code},tm_step,{before:.4f},{after:.4f}"
+
 
 def device(name, gain_db, offset_mv):
     return Device(name, dict(zip(CODES, gain_db)), dict(zip(CODES, offset_mv)))
@@ -61,14 +70,31 @@ WORST = {
 
 INVERTED = device("LV0121", *BASE)
 
+# Auto-zero frame of the teststep bench at 24 dB: vdda in V, the output before
+# the step (outp_base less outn_base) and test_step_mv, both in mV. From
+# signoff sim signoff/lomar_vga.toml teststep --corner CORNER -j 2 on commit
+# 692a9b7, slice leaves extracted.
+TESTSTEP = {
+    "typical":   (1.80, -0.0050, 169.2484),
+    "slow_cold": (1.62, -0.0021, 156.5461),
+    "fast_hot":  (1.98, -0.0130, 179.1590),
+}
+
 
 # ------------------------------------------------------------------------------
 # Files
 # ------------------------------------------------------------------------------
 
-def text(name, rows, header=HEADER, cut=False):
-    """File text with the record numbers filled in, in order of the rows."""
-    lines = [MARK, f"device,{name}", header]
+def supply(volts):
+    return f"vdda_V,{volts:.3f}"
+
+
+def text(name, rows, header=HEADER, cut=False, notes=(), above=()):
+    """File text with the record numbers filled in, in order of the rows.
+
+    notes are comment lines under the mark, above lines between the device line
+    and the column header."""
+    lines = [MARK, *notes, f"device,{name}", *above, header]
     number = 0
     for row in rows:
         if "{n}" in row:
@@ -95,6 +121,21 @@ def inverted():
     rows = [INVERTED.row(code, STEPS[index], polarity=-1 if code == "01" else 1)
             for index in range(3) for code in ORDER]
     return text(INVERTED.name, rows)
+
+
+def injected():
+    """Code 11 by tm_step at 1.8 V, then a retest of codes 11 and 00 at 1.62 V."""
+    rows = KNOWN.rows(skip=("11",)) + [KNOWN.injected_row("11", 1.8) for _ in range(3)]
+    retest = [supply(1.62), KNOWN.injected_row("11", 1.62), KNOWN.injected_row("00", 1.62)]
+    return text("LV0141", rows + retest, above=[supply(1.8)])
+
+
+def teststep(corner):
+    vdda, before, step = TESTSTEP[corner]
+    note = (f"# teststep bench at {corner}, commit 692a9b7, slice leaves extracted: "
+            f"signoff sim signoff/lomar_vga.toml teststep --corner {corner} -j 2")
+    row = f"{{n}},11,tm_step,{before:.4f},{before + step:.4f}"
+    return text(f"teststep_{corner}", [row], notes=[note], above=[supply(vdda)])
 
 
 def bad_cases():
@@ -129,6 +170,15 @@ def bad_cases():
     volts = [row.replace(",10.0000,", ",0.0100,").replace(",5.0000,", ",0.0050,")
              .replace(",12.5000,", ",0.0125,") for row in rows]
     cases["wrong_unit_volts"] = text("LV0211", volts, header="record,code,step_V,before_mV,after_mV")
+
+    # tm_step records after the twelve good ones
+    tm_step = KNOWN.injected_row("11", 1.8)
+    cases["tm_step_no_supply"] = text("LV0212", rows + [tm_step])
+    cases["tm_step_garbled_supply"] = text("LV0213", rows + ["vdda_V,1.8x0", tm_step])
+    cases["tm_step_supply_unit"] = text("LV0214", rows + ["vdda_mV,1800", tm_step])
+    cases["tm_step_supply_range"] = text("LV0215", rows + ["vdda_V,18.000", tm_step])
+    cases["tm_step_garbled"] = text("LV0216", rows + [supply(1.8),
+                                                       tm_step.replace("tm_step", "tm-step")])
     return cases
 
 
@@ -136,7 +186,10 @@ def cases():
     """File name -> text of every case."""
     result = {"known.csv": text(KNOWN.name, KNOWN.rows()),
               "averaged.csv": averaged(),
-              "inverted.csv": inverted()}
+              "inverted.csv": inverted(),
+              "tm_step.csv": injected()}
+    for corner in TESTSTEP:
+        result[f"teststep_{corner}.csv"] = teststep(corner)
     for name, case in WORST.items():
         result[f"{name}.csv"] = text(case.name, case.rows(rounds=1))
     for name, case in bad_cases().items():
