@@ -57,7 +57,7 @@ cadn outn vssa 1p
 * mode is the tied value. One slice stands for both stages to halve the cost
 * of the copy. At DC each stage's gates see only their own slice, since C_az
 * blocks the stage before, and both share the bias, vocm and gain code. A run
-* with both slices gave both stages the same value at typical, 9 uV from this one.
+* with both slices gave both stages this slice's value at typical, within 1 uV.
 vtied_low  tied_low  0 0
 vtied_high tied_high 0 {vddd}
 rtied_pd   tied_low  tied_pd  2k
