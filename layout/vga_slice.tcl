@@ -181,7 +181,7 @@ proc place_cell {cell name x y} {
 set vga_stage_devices {
     pair   sky130_fd_pr__nfet_01v8_lvt     {w 7     l 1}
     tail   sky130_fd_pr__nfet_01v8         {w 4     l 2}
-    load   sky130_fd_pr__pfet_01v8         {w 4     l 2}
+    load   sky130_fd_pr__pfet_01v8         {w 4     l 4}
     cmfb   sky130_fd_pr__pfet_01v8         {w 10    l 1}
     sw00   sky130_fd_pr__pfet_01v8_lvt     {w 10    l 0.35 nf 10}
     sw01   sky130_fd_pr__pfet_01v8_lvt     {w 10.04 l 0.35 nf 7}
@@ -242,7 +242,7 @@ proc draw_vga_stage {} {
     set width       129.1
     set height      83.3
     set band_p      72.8
-    set pair_rows   {30.6 {D A B B A D} 22.03 {D B A A B D}}
+    set pair_rows   {30.6 {A B B A A B} 22.03 {B A A B B A}}
     set tail_rows   {5.0 10.57}
     set rs_y        17.8
     set array_y     41.1
@@ -275,7 +275,10 @@ proc draw_vga_stage {} {
     # Input pair
     # ------------------------------------------------------------------------------
 
-    # Two rows, A B B A over B A A B, so the sides share a centroid
+    # Two rows, A B B A A B over B A A B B A, so the sides share a centroid. The
+    # end positions carry fingers rather than dummies, because auto-zero removes
+    # the systematic offset that the end effects would give, and the area lowers
+    # the random one.
     set top_gate gp
     foreach {y pattern} $pair_rows {
         set track [dict create vssa [expr {$y - 2.4}] sp [expr {$y - 1.2}] sn $y outn [expr {$y + 1.2}] outp [expr {$y + 2.4}]]
@@ -499,34 +502,52 @@ proc draw_vga_stage {} {
     # Loads
     # ------------------------------------------------------------------------------
 
-    # Fixed units alternate between the sides, mirrored about the centre. The
-    # CMFB units follow as p n n p. Both rows end in dummies.
+    # Fixed units in two abutting rows, p n p n n p over n p n p p n, so the
+    # sides share a centroid. The CMFB units follow as p n n p. Every row ends in
+    # dummies. The lower row's tracks sit above its centre, clear of the tap
+    # channel below it.
     set vdda_y [expr {$band_p - 1.2}]
-    foreach {cell first pitch strip pad pattern} {
-        load 4.115  3.43 1.145 2.32 {D p n p n p n n p n p n p D}
-        cmfb 52.615 2.43 0.645 5.32 {D p n n p D}
-    } {
+    set low_y [expr {$band_p - 5.66}]
+    foreach {cell first pitch strip pad y tracks pattern} [list \
+        load 5.115  5.43 2.145 2.32 $band_p [list $vdda_y $band_p [expr {$band_p + 1.2}]] {D p n p n n p D} \
+        load 5.115  5.43 2.145 2.32 $low_y  [list [expr {$low_y - 0.84}] [expr {$low_y + 0.36}] [expr {$low_y + 1.56}]] {D n p n p p n D} \
+        cmfb 52.615 2.43 0.645 5.32 $band_p [list $vdda_y $band_p [expr {$band_p + 1.2}]] {D p n n p D}] {
+        lassign $tracks supply_y p_y n_y
         set count [llength $pattern]
         for {set i 0} {$i < $count} {incr i} {
             set x [expr {$first + $pitch * $i}]
-            place_device vga_stage_$cell $x $band_p
-            paint_via [expr {$x - $strip}] $vdda_y
+            place_device vga_stage_$cell $x $y
+            paint_via [expr {$x - $strip}] $supply_y
             switch [lindex $pattern $i] {
                 D {
-                    paint_via [expr {$x + $strip}] $vdda_y
-                    rect metal1 [expr {$x - $strip - 0.115}] [expr {$band_p + $pad - 0.52}] \
-                        [expr {$x - $strip + 0.245}] [expr {$band_p + $pad + 0.115}]
+                    paint_via [expr {$x + $strip}] $supply_y
+                    rect metal1 [expr {$x - $strip - 0.115}] [expr {$y + $pad - 0.52}] \
+                        [expr {$x - $strip + 0.245}] [expr {$y + $pad + 0.115}]
                 }
-                p {paint_via [expr {$x + $strip}] $band_p}
-                n {paint_via [expr {$x + $strip}] [expr {$band_p + 1.2}]}
+                p {paint_via [expr {$x + $strip}] $p_y}
+                n {paint_via [expr {$x + $strip}] $n_y}
             }
-            if {[lindex $pattern $i] ne "D"} {paint_via $x [expr {$band_p + $pad}] m1 m2 h}
+            if {[lindex $pattern $i] ne "D"} {paint_via $x [expr {$y + $pad}] m1 m2 h}
         }
         for {set i 0} {$i <= $count} {incr i} {
-            paint_via [expr {$first - $pitch / 2.0 + $pitch * $i}] $vdda_y li m2
+            paint_via [expr {$first - $pitch / 2.0 + $pitch * $i}] $supply_y li m2
         }
     }
     rect nwell 2.1 [expr {$band_p - 6.75}] 112.8 [expr {$band_p + 6.75}]
+    rect nwell 2.1 [expr {$low_y - 3.3}] 46.3 [expr {$band_p - 6.75}]
+
+    # Lower row: tracks to the left risers, gate line up to vbp
+    set edge [expr {5.115 + 7 * 5.43 + 2.145}]
+    set low_gate [expr {$low_y + 2.32}]
+    foreach {x track} [list 1.8 [expr {$low_y - 0.84}] 0.6 [expr {$low_y + 0.36}] 1.2 [expr {$low_y + 1.56}]] {
+        paint_wire metal2 $x $track $edge $track
+        paint_via $x $track
+    }
+    paint_wire metal1 1.8 [expr {$low_y - 0.84}] 1.8 $vdda_y
+    paint_wire metal2 10.545 $low_gate 47.2 $low_gate
+    paint_wire metal1 47.2 $low_gate 47.2 [expr {$band_p + 2.32}]
+    paint_via 47.2 $low_gate
+    paint_via 47.2 [expr {$band_p + 2.32}]
     paint_wire metal2 1.8 $vdda_y 109.46 $vdda_y
     paint_wire metal2 0.6 $band_p 63.0 $band_p
     paint_wire metal2 1.2 [expr {$band_p + 1.2}] 63.0 [expr {$band_p + 1.2}]

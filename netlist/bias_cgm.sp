@@ -15,6 +15,9 @@
 * XU2, which holds only while the core is off. In the normal state that
 * difference lies between -0.4 V and 0.1 V over the corners, so the start-up
 * draws no standing current.
+* The UP devices are W=4 L=4, the unit of the stage's fixed loads, which they
+* must match exactly to set the load current. L = 4 halves their gm against
+* mismatch, and at L = 2 they set a third of the gain's spread under mismatch.
 * The cut-off switches sit at the drains, so their drop leaves the loop alone
 * and the sources of M1 and M2 stay at vssa in power-down. XC4 and XC5 keep
 * the isolated pmos drains from being pumped above vdda at power-down.
@@ -26,10 +29,10 @@ XIP   enable     pd         vdda       vdda  sky130_fd_pr__pfet_01v8   w=1    l=
 XIN   enable     pd         vssa       vssa  sky130_fd_pr__nfet_01v8   w=1    l=0.5  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ long for low leakage
 
 * pmos mirror
-XP1A  mirror_out vbp        vdda       vdda  sky130_fd_pr__pfet_01v8   w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58  $ UP, 5 uA of the M1 branch
-XP1B  mirror_out vbp        vdda       vdda  sky130_fd_pr__pfet_01v8   w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58  $ UP, 5 uA of the M1 branch
-XP2A  vbp        vbp        vdda       vdda  sky130_fd_pr__pfet_01v8   w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58  $ UP diode, 5 uA sets vbp
-XP2B  vbp        vbp        vdda       vdda  sky130_fd_pr__pfet_01v8   w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58  $ UP diode, 5 uA sets vbp
+XP1A  mirror_out vbp        vdda       vdda  sky130_fd_pr__pfet_01v8   w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  $ UP, 5 uA of the M1 branch
+XP1B  mirror_out vbp        vdda       vdda  sky130_fd_pr__pfet_01v8   w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  $ UP, 5 uA of the M1 branch
+XP2A  vbp        vbp        vdda       vdda  sky130_fd_pr__pfet_01v8   w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  $ UP diode, 5 uA sets vbp
+XP2B  vbp        vbp        vdda       vdda  sky130_fd_pr__pfet_01v8   w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  $ UP diode, 5 uA sets vbp
 
 * beta multiplier, K = 4
 XM1   m1_drain   core_gate  vssa       vssa  sky130_fd_pr__nfet_01v8   w=7    l=1    ad=2.03   as=2.03   pd=14.58 ps=14.58 $ 10 uA at the pair's density
@@ -64,7 +67,7 @@ XS1   mirror_out enable     core_gate  vssa  sky130_fd_pr__nfet_01v8   w=4    l=
 XS2   vbp        enable     m4_drain   vssa  sky130_fd_pr__nfet_01v8   w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  $ mV drop, XM4 keeps 0.1 V at ss
 
 * vbn output
-XP3   copy       vbp        vdda       vdda  sky130_fd_pr__pfet_01v8   w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58  $ UP, 5 uA copy
+XP3   copy       vbp        vdda       vdda  sky130_fd_pr__pfet_01v8   w=4    l=4    ad=1.16   as=1.16   pd=8.58  ps=8.58  $ UP, 5 uA copy
 XS3   copy       enable     vbn        vssa  sky130_fd_pr__nfet_01v8   w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  $ 20 mV at ss, long against leakage
 XN3   vbn        vbn        vssa       vssa  sky130_fd_pr__nfet_01v8   w=4    l=2    ad=1.16   as=1.16   pd=8.58  ps=8.58  $ UN diode, 5 uA sets vbn
 

@@ -16,10 +16,10 @@ SOURCE_UNITS = 8                   # R_S
 TAPS = [(13, "00"), (18.5, "01"), (26.5, "10"), (38.5, "11")]   # units from the output to each tap
 SWITCH_W_AT_FIRST_TAP = 100.0      # um, LVT PMOS, L = 0.35
 
-PAIR_FINGERS = 4                   # W=7 L=1 each, as the bias M1
+PAIR_FINGERS = 6                   # W=7 L=1 each, as the bias M1
 TAIL_UNITS = 16                    # UN, W=4 L=2 at 5 uA
 CAP_SIDE = 15.8                    # um, the slice's unit MIM capacitor, 0.51 pF
-FIXED_UNITS = 6                    # UP, W=4 L=2 at 5 uA
+FIXED_UNITS = 6                    # UP, W=4 L=4 at 5 uA
 CMFB_UNITS = 2                     # W=10 L=1, each a copy of the OTA diode
 
 
@@ -80,9 +80,10 @@ def netlist():
         "* Typed out by netlist/vga_stage.py; edit the script, not this file.",
         "*",
         "* Gain is G_m R_cm with G_m = gm/(1 + gm R_S/2). gm comes from the constant-gm",
-        "* bias through a device of the same L and current density, so the gain is a",
-        "* ratio of R_U units. outp is the drain of the gn device, so the stage does not",
-        "* invert. The tap counts and R_S include the r_o loading of about 500 units,",
+        "* bias through a device of the same W and L (bias M1 carries 10 uA, a pair",
+        "* finger 6.7 uA), so the gain is a ratio of R_U units. outp is the drain of the",
+        "* gn device, so the stage does not invert. The tap counts and R_S include the",
+        "* r_o loading of about 500 units,",
         "* so every code is centred at typical.",
         "*",
         "* The pair is LVT because its 1/f noise at 100 kHz is a third of the regular",
@@ -92,13 +93,22 @@ def netlist():
         "* One tail of sixteen units sits at the midpoint of R_S, so its noise current",
         "* is common mode. Split tails made it differential, and it reached the input",
         "* as i_n R_S/2: 59% of the noise power hot with high-resistance passives.",
+        "*",
+        "* The residual offset is this stage's own offset over (1 + A2) A1 when it is the",
+        "* output stage. Runs with one threshold shift a device group put 55% of its",
+        "* variance in the pair, 19% in the fixed loads, 16% in the CMFB copies and 9% in",
+        "* R_S. The pair has six fingers a side, and the fixed loads are UP units of",
+        "* L = 4, which doubles their area and lowers their gm at the same current. The",
+        "* sixth fingers raise G_m by about 3% a stage, which also makes up the gain that",
+        "* the extracted gate nodes take. Longer CMFB copies were tried and cost the CM",
+        "* loop 20 degrees for a 2% smaller offset, so they stay at L = 1.",
         "",
         ".subckt vga_stage vdda vssa pd g1 g0 vbn vbp vcmfb gp gn outp outn cm",
     ]
 
     out += rule("Input pair and tail at the midpoint of R_S")
     for finger in range(1, PAIR_FINGERS + 1):
-        reason = "bias M1 device, W and L, gm 0.6 mS at 40 uA" if finger == 1 else "finger of xmp"
+        reason = "bias M1 device, W and L, six a side for offset area" if finger == 1 else "finger of xmp"
         out.append(mos(f"xmp{finger}", "outn", "gp", "sp", "vssa", "nfet_01v8_lvt", 7, 1, reason))
     for finger in range(1, PAIR_FINGERS + 1):
         out.append(mos(f"xmn{finger}", "outp", "gn", "sn", "vssa", "nfet_01v8_lvt", 7, 1, "matched to xmp" if finger == 1 else "finger of xmn"))
@@ -111,8 +121,8 @@ def netlist():
     out += rule("Loads: fixed part and CMFB part")
     for side, node in (("p", "outn"), ("n", "outp")):
         for unit in range(1, FIXED_UNITS + 1):
-            reason = f"UP, {FIXED_UNITS} of them balance the tail with the OTA centred" if unit == 1 and side == "p" else "UP unit"
-            out.append(mos(f"xlf{side}{unit}", node, "vbp", "vdda", "vdda", "pfet_01v8", 4, 2, reason))
+            reason = f"UP, {FIXED_UNITS} balance the tail, L = 4 halves gm against offset" if unit == 1 and side == "p" else "UP unit"
+            out.append(mos(f"xlf{side}{unit}", node, "vbp", "vdda", "vdda", "pfet_01v8", 4, 4, reason))
         for unit in range(1, CMFB_UNITS + 1):
             reason = "OTA diode size, twice its current, 10 uA" if unit == 1 and side == "p" else "copy of the OTA diode"
             out.append(mos(f"xlc{side}{unit}", node, "vcmfb", "vdda", "vdda", "pfet_01v8", 10, 1, reason))

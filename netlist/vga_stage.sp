@@ -4,9 +4,10 @@
 * Typed out by netlist/vga_stage.py; edit the script, not this file.
 *
 * Gain is G_m R_cm with G_m = gm/(1 + gm R_S/2). gm comes from the constant-gm
-* bias through a device of the same L and current density, so the gain is a
-* ratio of R_U units. outp is the drain of the gn device, so the stage does not
-* invert. The tap counts and R_S include the r_o loading of about 500 units,
+* bias through a device of the same W and L (bias M1 carries 10 uA, a pair
+* finger 6.7 uA), so the gain is a ratio of R_U units. outp is the drain of the
+* gn device, so the stage does not invert. The tap counts and R_S include the
+* r_o loading of about 500 units,
 * so every code is centred at typical.
 *
 * The pair is LVT because its 1/f noise at 100 kHz is a third of the regular
@@ -16,20 +17,33 @@
 * One tail of sixteen units sits at the midpoint of R_S, so its noise current
 * is common mode. Split tails made it differential, and it reached the input
 * as i_n R_S/2: 59% of the noise power hot with high-resistance passives.
+*
+* The residual offset is this stage's own offset over (1 + A2) A1 when it is the
+* output stage. Runs with one threshold shift a device group put 55% of its
+* variance in the pair, 19% in the fixed loads, 16% in the CMFB copies and 9% in
+* R_S. The pair has six fingers a side, and the fixed loads are UP units of
+* L = 4, which doubles their area and lowers their gm at the same current. The
+* sixth fingers raise G_m by about 3% a stage, which also makes up the gain that
+* the extracted gate nodes take. Longer CMFB copies were tried and cost the CM
+* loop 20 degrees for a 2% smaller offset, so they stay at L = 1.
 
 .subckt vga_stage vdda vssa pd g1 g0 vbn vbp vcmfb gp gn outp outn cm
 
 *-------------------------------------------------------------------------------
 * Input pair and tail at the midpoint of R_S
 *-------------------------------------------------------------------------------
-xmp1      outn   gp     sp     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ bias M1 device, W and L, gm 0.6 mS at 40 uA
+xmp1      outn   gp     sp     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ bias M1 device, W and L, six a side for offset area
 xmp2      outn   gp     sp     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ finger of xmp
 xmp3      outn   gp     sp     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ finger of xmp
 xmp4      outn   gp     sp     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ finger of xmp
+xmp5      outn   gp     sp     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ finger of xmp
+xmp6      outn   gp     sp     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ finger of xmp
 xmn1      outp   gn     sn     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ matched to xmp
 xmn2      outp   gn     sn     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ finger of xmn
 xmn3      outp   gn     sn     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ finger of xmn
 xmn4      outp   gn     sn     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ finger of xmn
+xmn5      outp   gn     sn     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ finger of xmn
+xmn6      outp   gn     sn     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ finger of xmn
 xt1       tail   vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN, 80 uA in sixteen, area for 1/f
 xt2       tail   vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
 xt3       tail   vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
@@ -58,20 +72,20 @@ xrsn4     rsn3   tail   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3            
 *-------------------------------------------------------------------------------
 * Loads: fixed part and CMFB part
 *-------------------------------------------------------------------------------
-xlfp1     outn   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UP, 6 of them balance the tail with the OTA centred
-xlfp2     outn   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UP unit
-xlfp3     outn   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UP unit
-xlfp4     outn   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UP unit
-xlfp5     outn   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UP unit
-xlfp6     outn   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UP unit
+xlfp1     outn   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UP, 6 balance the tail, L = 4 halves gm against offset
+xlfp2     outn   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UP unit
+xlfp3     outn   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UP unit
+xlfp4     outn   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UP unit
+xlfp5     outn   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UP unit
+xlfp6     outn   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UP unit
 xlcp1     outn   vcmfb  vdda   vdda  sky130_fd_pr__pfet_01v8       w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ OTA diode size, twice its current, 10 uA
 xlcp2     outn   vcmfb  vdda   vdda  sky130_fd_pr__pfet_01v8       w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of the OTA diode
-xlfn1     outp   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UP unit
-xlfn2     outp   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UP unit
-xlfn3     outp   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UP unit
-xlfn4     outp   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UP unit
-xlfn5     outp   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UP unit
-xlfn6     outp   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UP unit
+xlfn1     outp   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UP unit
+xlfn2     outp   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UP unit
+xlfn3     outp   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UP unit
+xlfn4     outp   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UP unit
+xlfn5     outp   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UP unit
+xlfn6     outp   vbp    vdda   vdda  sky130_fd_pr__pfet_01v8       w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UP unit
 xlcn1     outp   vcmfb  vdda   vdda  sky130_fd_pr__pfet_01v8       w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of the OTA diode
 xlcn2     outp   vcmfb  vdda   vdda  sky130_fd_pr__pfet_01v8       w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy of the OTA diode
 
