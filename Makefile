@@ -107,7 +107,7 @@ test: setup all pytest signoff
 pytest:
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: all
 	@echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep .
 	mkdir -p build/signoff
 	$(VERSION) > build/signoff/version.txt
