@@ -276,3 +276,148 @@ while bias_cgm and step_div stay schematic. The sign-off run is
        error each.
      - Not met. Attempts in the failure notes, section 1.7. The best figure
        stands in signoff/pending.
+
+4 Review of the specification as built
+=======================================
+
+The design was reviewed again once every row of the specification was met.
+The findings, their fixes and the runs that answer them are listed below.
+"Extracted" has the meaning of section 3. The sign-off run is ``signoff run
+signoff/lomar_vga.toml`` on this version, and the teststep figures come from
+``signoff sim`` of that bench at each corner with the co-simulation model
+rebuilt (failure notes, section 2.7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 6 25 20 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - run
+     - result
+   * - R-6
+     - An auto-zero frame without tm_step, then a bypass frame with it, moves
+       C_T's plates off their auto-zero level, so the bypass frame's baseline
+       moves by about 5.9 mV at the input. A gain code changed between the two
+       frames shifts it by about 0.29 of stage one's offset.
+     - medium
+     - The sequencer latches tm_step and the gain code in auto-zero frames
+       only. A bypass frame drives g, tst_en and tst_step from them, tst_en
+       keeps its level while the amplifier idles powered between the frames,
+       and the start of an auto-zero frame clears the record.
+     - logic bench with chains that raise tm_step, drop it, change the code
+       and cut an auto-zero frame short; teststep bench with three new bypass
+       pairs and their rows; the flow.
+     - Met. The logic bench gives 0 failures in 197479 checks (17080 on the
+       old sequencer). The rows bypass_base_step_raised, _dropped and
+       _code_changed give -0.005 to -0.006 mV at the three corners against
+       0.1 mV (extracted). At nominal the code row cannot tell the old
+       sequencer from the new (-0.0012 mV), so only the logic bench covers the
+       code case. The routed sequencer has no violation, worst slack 0.108 ns.
+   * - R-7
+     - The linearity staircase ends at a fixed input, so the output spans 548
+       to 583 mV, not 600 mVpp.
+     - medium
+     - A first pass measures the gain, alterparam scales the staircase to
+       603 mVpp out, and a second pass takes the levels. span_mv is printed,
+       and nonlin_pct only over 600 mV or more. The model and the linearity
+       plot take the span from the run, through the stretch row
+       linearity_span.
+     - linearity bench at the three corners and at ff, 1.62 V, 85 C, R low.
+     - Met. Spans of 602.6 to 602.8 mV and 0.123 to 0.219% at the three
+       corners (extracted). The crossing is in doc/crossings.rst.
+   * - R-8
+     - The model's sampled noise counts stage one's kT/C, which the staggered
+       release stores on C2 and cancels, and leaves out stage one's noise
+       frozen on C2 when az2 falls.
+     - medium
+     - Stage one's kT/C is dropped. A new block run integrates stage one's
+       output noise, amplifying into stage two in auto-zero, with the sparse
+       solver from the auto-zero corner to 1 GHz, and the model adds it to
+       stage two's kT/C, both referred to the input.
+     - pytest: stage one's gate capacitance leaves the noise at stage two's
+       gate unchanged, and the input-referred figure moves only through
+       stage one's divider; model bench at the three corners.
+     - Met. The model gives 50.7 uV rms at typical, of which stage one's
+       frozen noise is 47.7 uV (89% of the variance) and stage two's kT/C
+       16.9 uV (model bench in the sign-off run, extracted).
+   * - R-9
+     - The test step is ratiometric to the supply and to C_T/C_az, so records
+       read with "about 10 mV" give gains 0.2 to 1.6 dB off.
+     - medium
+     - The datasheet (section 6.2) gives the step as
+       (2 vdda/15) k_div C_T/(C_az + C_gi) with its corner figures. A tm_step
+       record carries ``tm_step`` as its step, and the file's supply line sets
+       the step from the formula at that vdda.
+     - tester cases built from the teststep bench's outputs at each corner,
+       against the frame bench's 24 dB gain.
+     - Met at typical (-0.008 dB). Not met at slow_cold (+0.162 dB) and
+       fast_hot (-0.191 dB): C_T is a 6.9 um capacitor and C_az is built of
+       15.8 um units, so the capacitor corners move their ratio by about 2%,
+       which a supply line cannot carry. Both cases stay in pytest as listed
+       misses and in signoff/pending. Drawing C_T from units of C_az's size
+       (five in series) would remove most of it.
+   * - R-10
+     - The frame bench reads each stage's gate DC single-ended inside the LED
+       pulse.
+     - medium
+     - The frame bench averages each stage's gate common mode over the 40 ns
+       before led_en rises, after az2 falls, in every frame, and compares it
+       with a static slice in the same deck tied as in the noise bench.
+     - project row gate_cm_tied at the three corners.
+     - Met. 0.65, 1.62 and 1.12 mV at typical, slow_cold and fast_hot against
+       10 mV (extracted).
+   * - R-11
+     - The 24 dB gain has a sigma of 0.18 to 0.32 dB under mismatch, down to
+       22.71 dB at mean minus three sigma at slow_cold, while the gain rows run
+       nominal only.
+     - medium
+     - Shifts by group (failure notes, section 1.7 shows the method) put the
+       spread in the bias cell: M1 0.110 dB, the vbn diode XN3 0.079 dB, the
+       copy XP3 0.074 dB, XP1 and XP2 0.060 dB each and M2 0.051 dB, with the
+       unit resistors and capacitors under 0.03 dB. The UP devices of the bias
+       and of the stage's fixed loads are now W=4 L=4, twice the area at half
+       the gm. M1 keeps the pair's W and L, and XN3 the tails' unit, because a
+       mirror of another size sets another current (section 1.12). The project
+       row gain_mismatch holds mean minus and plus three sigma of the offset
+       bench's 30 samples within 22.5 to 25.5 dB at every corner.
+     - gain_mismatch at the three corners; the offset bench with 30 samples
+       at ff, 1.62 V, 85 C, R low.
+     - Met. 23.42 to 24.56, 23.27 to 24.70 and 23.47 to 24.34 dB at typical,
+       slow_cold and fast_hot, sigma 0.19, 0.24 and 0.15 dB (extracted). 23.01
+       to 23.77 dB at the crossing.
+
+5 Review of the plan after the specification
+=============================================
+
+The plan's later work was reviewed before it was built. P-5, on the offset
+stretch row, is answered here. P-1 to P-4 concern the 36 dB mode, which is
+not built yet, and will be answered with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 6 25 20 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - run
+     - result
+   * - P-5
+     - The offset target for the output stage was stated three times too
+       strict, which would have asked for about fourteen times the area.
+     - medium
+     - The target is sigma of 1.9 mV or less for stage two's own offset.
+       Attempt four gives the pair and the fixed loads area (failure notes,
+       section 1.7), and the gains, loops and noise were run again after it.
+       C_az is 2 pF against a stage input of 0.203 pF with its Miller part at
+       the 24 dB code (model bench, typical).
+     - offset with 30 seeds at the three corners on the extracted leaves, and
+       100 samples at fast_hot.
+     - Stage two's own offset is about 1.7 mV (sigma 0.088 mV at the input
+       over 100 samples at fast_hot). The stretch row reads 0.293, 0.286 and
+       0.304 mV on CI's seeds, so it stays in signoff/pending. Every gain row
+       holds, each code within 0.1 dB of nominal at typical.

@@ -132,6 +132,135 @@ typical and 0.390 mV at fast_hot, with a sigma of 0.126 mV against 0.105 to
 well, so the 30 seeds draw different mismatch for the same devices, and that
 difference lies within the spread that 30 seeds allow.
 
+Contributions by device group
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The kit's mismatch model shifts only the threshold of each device, by
+A/sqrt(W L) with A = 5.46 mV um for nfet_01v8_lvt and 5.86 mV um for
+pfet_01v8, and each unit resistor by about 1.2% (head 4.2 ohm, body 2.2 ohm of
+its 405 ohm). Each group below was given one deliberate shift on its p side in
+a scratch copy, in stage two only and then in stage one only, and the nominal
+offset bench gave the input-referred offset per mV of shift (``signoff sim``
+offset, typical, ``--samples 0 --schematic``, on 692a9b7). That sensitivity
+times the group's sigma of the difference between its sides is its
+contribution, listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 16 16 16
+
+   * - group (stage two)
+     - sigma of side difference
+     - offset per mV
+     - contribution, sigma
+     - share of variance
+   * - input pair, four 7/1 LVT fingers a side
+     - 1.458 mV
+     - 0.0509
+     - 0.0742 mV
+     - 55%
+   * - fixed loads, six 4/2 units a side
+     - 1.195 mV
+     - 0.0368
+     - 0.0440 mV
+     - 19%
+   * - CMFB copies, two 10/1 a side
+     - 1.852 mV
+     - 0.0216
+     - 0.0400 mV
+     - 16%
+   * - R_S, four units a half
+     - 13.4 ohm
+     - 0.0023 per ohm
+     - 0.0306 mV
+     - 9%
+   * - auto-zero switches, PMOS and NMOS
+     - 26.0 and 11.4 mV
+     - 0.00017 and 0.00005
+     - 0.0045 mV
+     - 0.2%
+   * - R_cm strings, CMFB amplifier pair
+     - 
+     - 0
+     - 0
+     - 0
+
+The groups add to 0.100 mV of sigma, which is 1.96 mV of stage two's own offset
+at its input, and the 30-seed run of the same schematic gives 0.094 mV. The
+R_cm strings carry no current at balance and the CMFB amplifier moves only the
+common mode, so both read exactly zero. The single tail carries both sides'
+current and was not shifted. Stage one's groups each give under 0.0005 mV,
+because stage two stores their residue. The same shifts on the extracted leaves
+(copies of the offset deck with the leaves extracted) read 5% higher: 0.0535,
+0.0387 and 0.0227 per mV for the pair, the loads and the CMFB copies.
+
+The extracted figure of 0.382 mV is mostly the draw of CI's 30 seeds. The
+offset bench at typical with 100 samples on the extracted leaves of 692a9b7
+gives a sigma of 0.105 mV, the sum above, and mean plus three sigma of 0.382,
+0.326 and 0.274 mV for seeds 1 to 30, 31 to 60 and 61 to 90. A row that holds
+on a set of 30 seeds therefore wants a sigma near 0.085 mV, which is stage
+two's own offset at about 1.7 mV.
+
+Attempts four to six
+^^^^^^^^^^^^^^^^^^^^
+
+Attempts four to six were aimed at that cause. Each was run with 30 seeds on
+the leaves extracted unless it says otherwise, and the figures are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 30 20
+
+   * - attempt
+     - change
+     - offset, mean plus 3 sigma
+     - kept
+   * - 4
+     - six pair fingers a side (the dummy positions of the pair's rows), fixed
+       loads and the bias's UP devices at W=4 L=4 in two load rows
+     - 0.293, 0.286 and 0.304 mV at typical, slow_cold and fast_hot
+     - yes
+   * - 5
+     - eight pair fingers a side, in a third row with two dummies
+     - 0.249, 0.239 and 0.266 mV
+     - no, the 6 dB setting reads 6.149 dB at typical
+   * - 6
+     - CMFB copies at half the diode's W/L and a seventh fixed unit a side, so
+       the copies carry half the current (schematic, typical)
+     - 0.261 mV over 28 samples, sigma 0.079 mV
+     - no, two samples lose the common mode
+
+Attempt four moves the pair's share down by area and the loads' by area and
+lower gm at the same current. Its contribution runs on the extracted leaves
+give 0.0614 mV for the pair (56%), 0.0385 mV for the CMFB copies (22%),
+0.0310 mV for R_S (14%) and 0.0214 mV for the loads (7%), 0.082 mV in all. With
+100 samples at fast_hot its sigma is 0.088 mV and mean plus three sigma
+0.270 mV, so stage two's own offset is about 1.7 mV, within the 1.9 mV that the
+row needs. CI's seeds 1 to 30 draw 0.0974 mV at fast_hot, 0.004 mV outside the
+row. The sixth fingers also raise G_m by about 3% a stage, which takes back the
+gain that the extracted gate nodes lose (section 1.11), so every code lies
+within 0.1 dB of nominal at typical without moving a tap.
+
+Attempt five meets the row at the three corners, but the eighth fingers add
+gate-to-drain capacitance whose Miller part weighs most at the high codes. The
+codes spread to +0.149, +0.036, -0.033 and -0.050 dB from nominal at typical,
+0.2 dB from end to end, against the 0.2 dB that a centring within 0.1 dB
+allows. No trim available in the slice moves the 6 dB code alone: a tap moves
+in half units, 3.8% at the first tap, and R_B or R_S move every code alike.
+
+Attempt six cuts the CMFB copies' share to an eighth, and the CM loop margin
+rises to 74.8 degrees at worst (loops, schematic, three corners). The loop's
+gain and its range of correction both halve, so the output common mode sits
+15.8 mV from vocm at nominal and beyond 50 mV in two of 30 samples, where the
+offset bench prints no offset. The 28 others give no lower sigma than attempt
+four on the same schematic (0.079 against 0.077 mV).
+
+Attempt four is kept. The stretch row stays in signoff/pending with its figure
+at fast_hot. The next step toward it is more pair area without more
+gate-to-drain capacitance, which means longer pair fingers with C_az grown in
+proportion, or a finer trim of the first tap.
+
 1.8 Gain moving with the supply
 -------------------------------
 
@@ -186,9 +315,40 @@ capacitive dividers at the gates. Stage one's divider falls from 0.902 to
 about 50 fF of wiring to the switch cell's gate node (to vssa, to the other
 gate and to the clock) and 20 fF to the stage's input. The model's 24 dB gain
 follows, 24.03 and 23.61 dB against the transistors' 24.03 and 23.60 dB. The
-gains stay within the rows (at least 0.9 dB of margin at every corner). Moving
-the taps up by about 2.5% would centre them again, which means redrawing the
-strings, and is not done.
+gains stay within the rows (at least 0.9 dB of margin at every corner). The
+sixth pair fingers of section 1.7 raise G_m by about 3% a stage, which takes
+this loss back without moving a tap. The frame bench at typical with the leaves
+extracted then gives 6.057, 11.971, 17.940 and 23.980 dB (on 8786dfb).
+
+1.12 Bias mirrors of another length
+-----------------------------------
+
+To give the bias mirrors area for the gain's spread under mismatch, XP1, XP2,
+XP3 and XN3 were first drawn as W=8 L=4, which has the W/L of the 4/2 loads and
+tails they mirror. The output common mode then sat 525 mV from vocm and every
+frame failed (offset and frame benches, typical, schematic). The kit's
+threshold carries terms in 1/L and 1/W, so a reference of another size than its
+copies sets another current. The fix keeps every mirror and its copies in one
+unit, W=4 L=4 for the PMOS, and leaves XN3 at the tails' 4/2.
+
+1.13 Bias core of another width
+-------------------------------
+
+M1 was first widened to three 3.5/1 fingers, to put it at the pair's current
+per micron after the sixth pair fingers. The beta multiplier's current falls as
+1/(W/L), so the core ran near 6.7 uA, the loads outran the tails and the output
+common mode sat 506 to 538 mV from vocm (offset bench, typical, schematic). M1
+stays one 7/1 device at 10 uA. A pair finger now carries 6.7 uA, which the
+frame bench at the corners shows costs no gain tracking.
+
+1.14 Longer CMFB copies
+-----------------------
+
+With the CMFB copies at 10/2 and the CMFB amplifier's diodes at 5/2, the CM loop
+margin fell to 48.7 degrees at typical and 45.0 degrees at fast_hot (loops,
+schematic), because the diodes' gm fell while the copies' gate capacitance on
+vcmfb doubled. The offset moved from 0.077 to 0.075 mV of sigma. Both stay at
+L = 1.
 
 2 Bench failures met
 ====================
@@ -246,3 +406,13 @@ is unset and TMPDIR is long, and the flow script had put TMPDIR in its own deep
 work folder. Runs from a terminal had TERM set and passed. The script now gives
 the flow a short temporary folder under /tmp and removes it at exit, and a run
 with an empty environment finishes in 52 s.
+
+2.7 Sign-off run on a stale co-simulation model
+-----------------------------------------------
+
+A manual ``make signoff`` after the sequencer changed ran the frame and
+teststep benches on the co-simulation model built an hour before, because the
+target did not build the sources. The teststep rows for a bypass frame after a
+tm_step change read -6.47 and +6.46 mV, the old sequencer's failing case. The
+target now depends on ``all``, and the rebuilt model gives -0.005 to -0.006 mV.
+

@@ -2,8 +2,9 @@
 * step_div.sp -- vocm divider and test step injection
 * ------------------------------------------------------------------------------
 * The string holds 30 R_D units, so vocm sits at 18/30 of vdda and the test taps
-* at 2/30 and 4/30 (vdda/15 and 2 vdda/15). Their difference of vdda/15 gives
-* about 10 mV of differential step through 0.1 pF into 2.1 pF gates.
+* at 2/30 and 4/30 (vdda/15 and 2 vdda/15). Each plate swings by vdda/15, which
+* is 11.2 mV at the input at 1.8 V, (2 vdda/15) C_T/(C_az + C_gi). The gate's own
+* capacitance divides the injected and an input step alike, so it drops out.
 * XDC holds vocm against charge coupled in from the loads, and is as large as
 * the 300 ns settling from power-down release allows.
 
@@ -80,8 +81,8 @@ XHP   plate_p     select_b    tap_high    vssa  sky130_fd_pr__nfet_01v8   w=0.42
 XLN   plate_n     select_b    tap_low     vssa  sky130_fd_pr__nfet_01v8   w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ 1 kohm, plate settles in ns
 
 * step capacitors, C_T
-XCP   ctp         plate_p     sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9  $ 0.1 pF, 10 mV step into 2.1 pF
-XCN   ctn         plate_n     sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9  $ 0.1 pF, 10 mV step into 2.1 pF
+XCP   ctp         plate_p     sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9  $ 0.1 pF, about C_az/20, a step of vdda/160 at the input
+XCN   ctn         plate_n     sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9  $ 0.1 pF, about C_az/20, a step of vdda/160 at the input
 CBP   plate_p     vssa        3f  $ estimate, m3 bottom plate to substrate
 CBN   plate_n     vssa        3f  $ estimate, m3 bottom plate to substrate
 

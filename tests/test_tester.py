@@ -126,9 +126,9 @@ def test_inverted_output_has_no_gain_and_fails():
 # tm_step records
 # ------------------------------------------------------------------------------
 
-# gain_db_24 of signoff sim signoff/lomar_vga.toml frame --corner CORNER -j 2,
-# commit 7d6c167, slice leaves extracted
-FRAME_GAIN_DB = {"typical": 23.593, "slow_cold": 23.6609, "fast_hot": 23.4420}
+# gain_db_24 of signoff run signoff/lomar_vga.toml on commit 8786dfb, slice
+# leaves extracted
+FRAME_GAIN_DB = {"typical": 23.9797, "slow_cold": 23.9650, "fast_hot": 23.9024}
 STEP_TOLERANCE_DB = 0.1
 
 
@@ -175,9 +175,9 @@ def test_tm_step_reads_the_supply_line_above_it(tmp_path, first, second):
 def step_case(corner):
     reason = {
         "slow_cold": "C_T/C_az is 2% above typical at the kit's high capacitors, so the "
-                     "typical step reads 23.823 dB against the frame's 23.661 dB (+0.162 dB)",
+                     "typical step reads 24.127 dB against the frame's 23.965 dB (+0.162 dB)",
         "fast_hot":  "C_T/C_az is 2% below typical at the kit's low capacitors, so the "
-                     "typical step reads 23.252 dB against the frame's 23.442 dB (-0.190 dB)",
+                     "typical step reads 23.711 dB against the frame's 23.902 dB (-0.191 dB)",
     }
     if corner in reason:
         return pytest.param(corner, marks=pytest.mark.xfail(reason=reason[corner], strict=True))

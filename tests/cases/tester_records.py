@@ -72,12 +72,12 @@ INVERTED = device("LV0121", *BASE)
 
 # Auto-zero frame of the teststep bench at 24 dB: vdda in V, the output before
 # the step (outp_base less outn_base) and test_step_mv, both in mV. From
-# signoff sim signoff/lomar_vga.toml teststep --corner CORNER -j 2 on commit
-# 692a9b7, slice leaves extracted.
+# signoff sim signoff/lomar_vga.toml teststep --corner CORNER -j 3 on commit
+# 8786dfb, slice leaves extracted.
 TESTSTEP = {
-    "typical":   (1.80, -0.0050, 169.2484),
-    "slow_cold": (1.62, -0.0021, 156.5461),
-    "fast_hot":  (1.98, -0.0130, 179.1590),
+    "typical":   (1.80, -0.0050, 176.9412),
+    "slow_cold": (1.62, -0.0026, 162.1186),
+    "fast_hot":  (1.98, -0.0130, 188.8840),
 }
 
 
@@ -132,7 +132,7 @@ def injected():
 
 def teststep(corner):
     vdda, before, step = TESTSTEP[corner]
-    note = (f"# teststep bench at {corner}, commit 692a9b7, slice leaves extracted: "
+    note = (f"# teststep bench at {corner}, commit 8786dfb, slice leaves extracted: "
             f"signoff sim signoff/lomar_vga.toml teststep --corner {corner} -j 2")
     row = f"{{n}},11,tm_step,{before:.4f},{before + step:.4f}"
     return text(f"teststep_{corner}", [row], notes=[note], above=[supply(vdda)])

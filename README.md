@@ -106,8 +106,10 @@ it draws is listed below.
 
 | group | arrangement |
 |---|---|
-| input pair | two rows, A B B A over B A A B, shorted dummy fingers at both ends |
-| tail and loads | unit arrays, p and n units alternating, dummies at the ends |
+| input pair | two rows, A B B A A B over B A A B B A, six fingers a side |
+| tail | unit array, dummies at the ends |
+| fixed loads | two abutting rows of eight W=4 L=4 units, p n p n n p over n p n p p n, dummies at the ends |
+| CMFB copies | one row, D p n n p D |
 | R_cm strings and R_S | one array of unit resistors, the two sides alternating, dummy columns at both ends |
 | C_az | 2 x 4 units, P N P N over N P N P, gate and drain tracks twisted about the clock axis |
 | stage capacitors | 2 x 2 units, each pair on a diagonal |
