@@ -45,7 +45,10 @@ unless the run column names a scratch run, and are given at typical (tt, 1.8 V,
      - Bench-only 1 Gohm ties with noisy=0 from each gate to its own drain.
      - noise and loops benches print the gate DC beside the frame bench's.
      - Met. 1.087 V in the noise and loops benches, 1.105 V (stage one) and
-       1.122 V (stage two) in the frame's amplifying phase.
+       1.122 V (stage two) in the frame's amplifying phase. The frame figures
+       were single-ended and inside the LED pulse. R-10 in section 4 replaces
+       them with each stage's gate common mode before the LED, within 1.7 mV
+       of the tied value at every corner.
    * - DR-4
      - A transmission gate in series with the TIA adds its noise.
      - medium
@@ -263,7 +266,9 @@ while bias_cgm and step_div stay schematic. The sign-off run is
      - Met. On the schematic the 6 dB setting spans 5.59 to 6.33 dB at those
        crossings, against 5.34 to 6.44 dB before, and 5.86 to 5.91 dB over the
        three corners. With the leaves extracted it spans 5.26 to 6.04 dB at
-       those crossings (make crossings).
+       those crossings (make crossings). With the six pair fingers of section
+       4 it spans 5.46 to 6.49 dB, because a pair finger and M1 no longer
+       carry the same current (failure notes, section 1.13).
    * - R-5
      - The offset stretch row misses (0.349 mV against 0.3 mV), and no attempt
        has aimed at it.

@@ -338,8 +338,14 @@ M1 was first widened to three 3.5/1 fingers, to put it at the pair's current
 per micron after the sixth pair fingers. The beta multiplier's current falls as
 1/(W/L), so the core ran near 6.7 uA, the loads outran the tails and the output
 common mode sat 506 to 538 mV from vocm (offset bench, typical, schematic). M1
-stays one 7/1 device at 10 uA. A pair finger now carries 6.7 uA, which the
-frame bench at the corners shows costs no gain tracking.
+stays one 7/1 device at 10 uA, while a pair finger now carries 6.7 uA. The two
+run at different inversion levels, which costs some gain tracking: over the
+crossings the 6 dB setting spans 5.455 to 6.491 dB against 5.179 to 6.035 dB
+before, 1.04 against 0.86 dB, and the 24 dB setting 23.38 to 24.41 dB against
+23.04 to 24.02 dB (``make crossings`` on 52c3390 and the table before it).
+Every crossing keeps at least 0.88 dB to the gain rows. Putting M1 at the
+pair's current per finger would take a third M1 finger and twice the core
+current, or a bias current that the mirrors to the tails no longer copy.
 
 1.14 Longer CMFB copies
 -----------------------
