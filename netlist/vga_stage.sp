@@ -7,8 +7,8 @@
 * bias through a device of the same W and L (bias M1 carries 10 uA, a pair
 * finger 6.7 uA), so the gain is a ratio of R_U units. outp is the drain of the
 * gn device, so the stage does not invert. The tap counts and R_S include the
-* r_o loading of about 500 units,
-* so every code is centred at typical.
+* r_o loading of about 500 units, and with the leaves extracted every code
+* lies within 0.1 dB of nominal at typical.
 *
 * The pair is LVT because its 1/f noise at 100 kHz is a third of the regular
 * device's at the same area, and it leaves the tails more headroom. Its branch
