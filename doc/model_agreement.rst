@@ -1,15 +1,18 @@
 .. Written by python/lomar/datasheet.py from the sign-off runs; do not edit.
 
 The figures come from the sign-off runs of the configurations lomar_vga, made
-on fc88b5a of 2026-12-25 13:19.
+on 38a586b of 2026-12-25 15:13.
 
 The model's figures at each corner come from the parameter records of the model
 bench in the same sign-off runs. The transistors' gains are those of the frame
 bench, a step through the whole frame, and the row model_gain compares the
 model with the model bench's own AC run of the transistors at 24 dB. The
 transistors' offset is the larger bound of mean and three sigma of 30 seeds,
-the model's is mean plus three sigma of its 10 seeds. A dash marks a figure
-that only the model gives.
+the model's is mean plus three sigma of its 10 seeds. The model's nonlinearity
+is taken over the span that the linearity bench reached at the same corner. The
+sampled noise is what is frozen when az2 falls, stage two's kT/C and stage
+one's output noise held on C2, both referred to the input. A dash marks a
+figure that only the model gives.
 
 .. list-table::
    :header-rows: 1
@@ -24,89 +27,105 @@ that only the model gives.
      - fast_hot, transistors
    * - gain at 6 dB
      - dB
-     - 5.656
-     - 5.587
-     - 5.697
-     - 5.587
-     - 5.568
-     - 5.527
+     - 6.132
+     - 6.057
+     - 6.082
+     - 5.965
+     - 6.127
+     - 6.082
    * - gain at 12 dB
      - dB
-     - 11.585
-     - 11.521
-     - 11.634
-     - 11.533
-     - 11.482
-     - 11.443
+     - 12.041
+     - 11.971
+     - 12.001
+     - 11.893
+     - 12.018
+     - 11.976
    * - gain at 18 dB
      - dB
-     - 17.541
-     - 17.514
-     - 17.601
-     - 17.558
-     - 17.416
-     - 17.400
+     - 17.968
+     - 17.940
+     - 17.942
+     - 17.898
+     - 17.921
+     - 17.904
    * - gain at 24 dB
      - dB
-     - 23.608
-     - 23.593
-     - 23.684
-     - 23.661
-     - 23.452
-     - 23.442
+     - 23.994
+     - 23.980
+     - 23.987
+     - 23.965
+     - 23.911
+     - 23.902
    * - gain at 24 dB, AC
      - dB
-     - 23.608
-     - 23.603
-     - 23.684
-     - 23.677
-     - 23.452
-     - 23.448
+     - 23.994
+     - 23.992
+     - 23.987
+     - 23.984
+     - 23.911
+     - 23.911
    * - residual offset
      - mV
-     - 0.424
-     - 0.382
-     - 0.417
-     - 0.382
-     - 0.439
-     - 0.390
+     - 0.258
+     - 0.293
+     - 0.243
+     - 0.286
+     - 0.278
+     - 0.304
    * - input noise at 100 kHz
      - nV/rtHz
-     - 23.9
-     - 23.6
-     - 22.6
-     - 22.4
-     - 25.5
-     - 25.1
+     - 21.1
+     - 20.9
+     - 20.0
+     - 19.8
+     - 22.3
+     - 22.1
    * - nonlinearity at 24 dB
      - \%
-     - 0.122
-     - 0.132
-     - 0.180
-     - 0.191
-     - 0.0780
-     - 0.0971
-   * - sampled kT/C, input-referred
+     - 0.137
+     - 0.155
+     - 0.199
+     - 0.219
+     - 0.0911
+     - 0.123
+   * - sampled noise, input-referred
      - uV
-     - 68.7
+     - 50.7
      - \-
-     - 59.3
+     - 44.4
      - \-
-     - 80.2
+     - 59.1
      - \-
-   * - noise with kT/C, rms
+   * - stage two's kT/C in it
      - uV
-     - 84.2
+     - 16.9
      - \-
-     - 72.9
+     - 14.6
      - \-
-     - 98.0
+     - 19.9
+     - \-
+   * - stage one's noise on C2 in it
+     - uV
+     - 47.7
+     - \-
+     - 41.9
+     - \-
+     - 55.7
+     - \-
+   * - noise with the sampled part, rms
+     - uV
+     - 67.6
+     - \-
+     - 59.1
+     - \-
+     - 78.6
      - \-
    * - gate droop in 1 ms
      - mV
-     - 0.147
+     - 0.143
      - \-
-     - 0.123
+     - 0.120
      - \-
-     - 0.287
+     - 0.279
      - \-
