@@ -204,9 +204,10 @@ two's own offset at about 1.7 mV.
 Attempts four to six
 ^^^^^^^^^^^^^^^^^^^^
 
-Attempts four to six were aimed at that cause. Each was run with 30 seeds on
-the leaves extracted unless it says otherwise, and the figures are listed
-below.
+Attempts four to six were aimed at that cause. Attempt four is commit 8786dfb,
+and five and six were scratch copies of it with the change named. Each was run
+with ``signoff sim`` offset and 30 seeds at each corner on the leaves extracted
+unless it says otherwise, and the figures are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -235,8 +236,8 @@ Attempt four moves the pair's share down by area and the loads' by area and
 lower gm at the same current. Its contribution runs on the extracted leaves
 give 0.0614 mV for the pair (56%), 0.0385 mV for the CMFB copies (22%),
 0.0310 mV for R_S (14%) and 0.0214 mV for the loads (7%), 0.082 mV in all. With
-100 samples at fast_hot its sigma is 0.088 mV and mean plus three sigma
-0.270 mV, so stage two's own offset is about 1.7 mV, within the 1.9 mV that the
+100 samples at fast_hot (``--samples 100``) its sigma is 0.088 mV and mean plus
+three sigma 0.270 mV, so stage two's own offset is about 1.7 mV, within the 1.9 mV that the
 row needs. CI's seeds 1 to 30 draw 0.0974 mV at fast_hot, 0.004 mV outside the
 row. The sixth fingers also raise G_m by about 3% a stage, which takes back the
 gain that the extracted gate nodes lose (section 1.11), so every code lies
