@@ -5,6 +5,7 @@
 """Writes netlist/vga_stage.sp. The R_cm strings are 34 unit resistors a side,
 so the stage is typed out from the tables below rather than by hand."""
 
+from fractions import Fraction
 from pathlib import Path
 
 # ------------------------------------------------------------------------------
@@ -15,8 +16,9 @@ UNIT_RES = "w=2.85 l=2.3"          # R_U, about 405 ohm
 SOURCE_UNITS = 8                   # R_S
 TAPS = [(13, "00"), (18.5, "01"), (26.5, "10"), (38.5, "11")]   # units from the output to each tap
 SWITCH_W_AT_FIRST_TAP = 100.0      # um, LVT PMOS, L = 0.35
+FINEST = 8                         # finest fraction of a unit a stop may take
 
-PAIR_FINGERS = 6                   # W=7 L=1 each, as the bias M1
+PAIR_FINGERS = 8                   # W=7 L=1 each, 5 uA, the density of the bias M1
 TAIL_UNITS = 16                    # UN, W=4 L=2 at 5 uA
 CAP_SIDE = 15.8                    # um, the slice's unit MIM capacitor, 0.51 pF
 FIXED_UNITS = 6                    # UP, W=4 L=4 at 5 uA
@@ -49,21 +51,29 @@ def rule(title):
 def chain(prefix, start, stops, reason):
     """Unit resistors in series from start, a named node at each stop (in units).
 
-    A stop at a half unit ends in two R_U in parallel. Returns the lines."""
-    lines, node, done, count = [], start, 0.0, 0
+    The fraction of a stop is built from binary parts down to an eighth, each
+    part 1/n as n units in parallel, so every unit has the same shape and
+    current density. Returns the lines."""
+    lines, node, done, count = [], start, Fraction(0), 0
     for units, name in stops:
-        while done + 1 <= units:
+        stop = Fraction(units)
+        if stop.denominator > FINEST or stop <= done:
+            raise ValueError(f"stop {units} at {name} is not a rising multiple of 1/{FINEST}")
+        whole = int(stop - done)
+        parts = [n for n in (2, 4, 8) if int((stop - done - whole) * n) % 2]
+        for step in range(whole):
             count += 1
-            done += 1
-            nxt = name if done == units else f"{prefix}{count}"
+            nxt = name if step == whole - 1 and not parts else f"{prefix}{count}"
             lines.append(resistor(f"x{prefix}{count}", node, nxt, reason))
-            node = nxt
-        if done < units:
+            node, done = nxt, done + 1
+        for index, n in enumerate(parts):
             count += 1
-            done += 0.5
-            for half in "ab":
-                lines.append(resistor(f"x{prefix}{count}{half}", node, name, "half unit, two in parallel"))
-            node = name
+            nxt = name if index == len(parts) - 1 else f"{prefix}{count}"
+            for unit in range(n):
+                lines.append(resistor(f"x{prefix}{count}{chr(97 + unit)}", node, nxt, f"1/{n} unit, {n} in parallel"))
+            node, done = nxt, done + Fraction(1, n)
+        if done != stop:
+            raise ValueError(f"{name}: {float(done)} units built for a stop at {units}")
     return lines
 
 
@@ -80,8 +90,8 @@ def netlist():
         "* Typed out by netlist/vga_stage.py; edit the script, not this file.",
         "*",
         "* Gain is G_m R_cm with G_m = gm/(1 + gm R_S/2). gm comes from the constant-gm",
-        "* bias through a device of the same W and L (bias M1 carries 10 uA, a pair",
-        "* finger 6.7 uA), so the gain is a ratio of R_U units. outp is the drain of the",
+        "* bias through a device of the same W, L and current (5 uA in a pair finger),",
+        "* so the gain is a ratio of R_U units. outp is the drain of the",
         "* gn device, so the stage does not invert. The tap counts and R_S include the",
         "* r_o loading of about 500 units, and with the leaves extracted every code",
         "* lies within 0.1 dB of nominal at typical.",
@@ -97,18 +107,19 @@ def netlist():
         "* The residual offset is this stage's own offset over (1 + A2) A1 when it is the",
         "* output stage. Runs with one threshold shift a device group put 55% of its",
         "* variance in the pair, 19% in the fixed loads, 16% in the CMFB copies and 9% in",
-        "* R_S. The pair has six fingers a side, and the fixed loads are UP units of",
-        "* L = 4, which doubles their area and lowers their gm at the same current. The",
-        "* sixth fingers raise G_m by about 3% a stage, which also makes up the gain that",
-        "* the extracted gate nodes take. Longer CMFB copies were tried and cost the CM",
-        "* loop 20 degrees for a 2% smaller offset, so they stay at L = 1.",
+        "* R_S. The pair has eight fingers a side in three rows, and the fixed loads are",
+        "* UP units of L = 4, which doubles their area and lowers their gm at the same",
+        "* current. The eighth fingers add gate-to-drain capacitance whose Miller part",
+        "* weighs most at the high codes, so the first taps take fractions of a unit.",
+        "* Longer CMFB copies were tried and cost the CM loop 20 degrees for a 2%",
+        "* smaller offset, so they stay at L = 1.",
         "",
         ".subckt vga_stage vdda vssa pd g1 g0 vbn vbp vcmfb gp gn outp outn cm",
     ]
 
     out += rule("Input pair and tail at the midpoint of R_S")
     for finger in range(1, PAIR_FINGERS + 1):
-        reason = "bias M1 device, W and L, six a side for offset area" if finger == 1 else "finger of xmp"
+        reason = "bias M1 device and density, eight a side for offset area" if finger == 1 else "finger of xmp"
         out.append(mos(f"xmp{finger}", "outn", "gp", "sp", "vssa", "nfet_01v8_lvt", 7, 1, reason))
     for finger in range(1, PAIR_FINGERS + 1):
         out.append(mos(f"xmn{finger}", "outp", "gn", "sn", "vssa", "nfet_01v8_lvt", 7, 1, "matched to xmp" if finger == 1 else "finger of xmn"))

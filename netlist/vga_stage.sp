@@ -4,8 +4,8 @@
 * Typed out by netlist/vga_stage.py; edit the script, not this file.
 *
 * Gain is G_m R_cm with G_m = gm/(1 + gm R_S/2). gm comes from the constant-gm
-* bias through a device of the same W and L (bias M1 carries 10 uA, a pair
-* finger 6.7 uA), so the gain is a ratio of R_U units. outp is the drain of the
+* bias through a device of the same W, L and current (5 uA in a pair finger),
+* so the gain is a ratio of R_U units. outp is the drain of the
 * gn device, so the stage does not invert. The tap counts and R_S include the
 * r_o loading of about 500 units, and with the leaves extracted every code
 * lies within 0.1 dB of nominal at typical.
@@ -21,29 +21,34 @@
 * The residual offset is this stage's own offset over (1 + A2) A1 when it is the
 * output stage. Runs with one threshold shift a device group put 55% of its
 * variance in the pair, 19% in the fixed loads, 16% in the CMFB copies and 9% in
-* R_S. The pair has six fingers a side, and the fixed loads are UP units of
-* L = 4, which doubles their area and lowers their gm at the same current. The
-* sixth fingers raise G_m by about 3% a stage, which also makes up the gain that
-* the extracted gate nodes take. Longer CMFB copies were tried and cost the CM
-* loop 20 degrees for a 2% smaller offset, so they stay at L = 1.
+* R_S. The pair has eight fingers a side in three rows, and the fixed loads are
+* UP units of L = 4, which doubles their area and lowers their gm at the same
+* current. The eighth fingers add gate-to-drain capacitance whose Miller part
+* weighs most at the high codes, so the first taps take fractions of a unit.
+* Longer CMFB copies were tried and cost the CM loop 20 degrees for a 2%
+* smaller offset, so they stay at L = 1.
 
 .subckt vga_stage vdda vssa pd g1 g0 vbn vbp vcmfb gp gn outp outn cm
 
 *-------------------------------------------------------------------------------
 * Input pair and tail at the midpoint of R_S
 *-------------------------------------------------------------------------------
-xmp1      outn   gp     sp     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ bias M1 device, W and L, six a side for offset area
+xmp1      outn   gp     sp     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ bias M1 device and density, eight a side for offset area
 xmp2      outn   gp     sp     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ finger of xmp
 xmp3      outn   gp     sp     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ finger of xmp
 xmp4      outn   gp     sp     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ finger of xmp
 xmp5      outn   gp     sp     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ finger of xmp
 xmp6      outn   gp     sp     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ finger of xmp
+xmp7      outn   gp     sp     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ finger of xmp
+xmp8      outn   gp     sp     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ finger of xmp
 xmn1      outp   gn     sn     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ matched to xmp
 xmn2      outp   gn     sn     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ finger of xmn
 xmn3      outp   gn     sn     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ finger of xmn
 xmn4      outp   gn     sn     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ finger of xmn
 xmn5      outp   gn     sn     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ finger of xmn
 xmn6      outp   gn     sn     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ finger of xmn
+xmn7      outp   gn     sn     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ finger of xmn
+xmn8      outp   gn     sn     vssa  sky130_fd_pr__nfet_01v8_lvt   w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ finger of xmn
 xt1       tail   vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN, 80 uA in sixteen, area for 1/f
 xt2       tail   vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
 xt3       tail   vbn    vssa   vssa  sky130_fd_pr__nfet_01v8       w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ UN unit
@@ -123,8 +128,8 @@ xrp15     rp14   rp15   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3            
 xrp16     rp15   rp16   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
 xrp17     rp16   rp17   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
 xrp18     rp17   rp18   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
-xrp19a    rp18   tp01   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ half unit, two in parallel
-xrp19b    rp18   tp01   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ half unit, two in parallel
+xrp19a    rp18   tp01   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ 1/2 unit, 2 in parallel
+xrp19b    rp18   tp01   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ 1/2 unit, 2 in parallel
 xrp20     tp01   rp20   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
 xrp21     rp20   rp21   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
 xrp22     rp21   rp22   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
@@ -163,8 +168,8 @@ xrn15     rn14   rn15   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3            
 xrn16     rn15   rn16   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
 xrn17     rn16   rn17   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
 xrn18     rn17   rn18   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
-xrn19a    rn18   tn01   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ half unit, two in parallel
-xrn19b    rn18   tn01   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ half unit, two in parallel
+xrn19a    rn18   tn01   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ 1/2 unit, 2 in parallel
+xrn19b    rn18   tn01   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ 1/2 unit, 2 in parallel
 xrn20     tn01   rn20   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
 xrn21     rn20   rn21   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
 xrn22     rn21   rn22   vssa  sky130_fd_pr__res_high_po w=2.85 l=2.3                                     $ R_U, R_cm unit
