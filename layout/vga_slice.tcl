@@ -242,7 +242,7 @@ proc draw_vga_stage {} {
     set width       129.1
     set height      83.3
     set band_p      72.8
-    set pair_rows   {30.6 {A B B A A B} 22.03 {B A A B B A}}
+    set pair_rows   {30.6 {A B B A A B} 22.03 {D A B B A D} 13.46 {B A A B B A}}
     set tail_rows   {5.0 10.57}
     set rs_y        17.8
     set array_y     41.1
@@ -275,13 +275,16 @@ proc draw_vga_stage {} {
     # Input pair
     # ------------------------------------------------------------------------------
 
-    # Two rows, A B B A A B over B A A B B A, so the sides share a centroid. The
-    # end positions carry fingers rather than dummies, because auto-zero removes
-    # the systematic offset that the end effects would give, and the area lowers
-    # the random one.
-    set top_gate gp
+    # Three rows, A B B A A B over D A B B A D over B A A B B A. Each finger's
+    # partner through the array's centre is of its own side, so both sides
+    # have their centroid there. The dummies fill the middle row's ends; the
+    # outer rows end in fingers, because auto-zero removes the systematic
+    # offset that the end effects would give, and the area lowers the random
+    # one. Every row carries the same tracks, mirrored about its centre line
+    # for the two sides, so each gate runs beside its own source and each
+    # drain beside the vssa track.
+    set offset [dict create gp 3.775 sp 2.4 outn 1.2 vssa 0 outp -1.2 sn -2.4 gn -3.775]
     foreach {y pattern} $pair_rows {
-        set track [dict create vssa [expr {$y - 2.4}] sp [expr {$y - 1.2}] sn $y outn [expr {$y + 1.2}] outp [expr {$y + 2.4}]]
         for {set i 0} {$i < 6} {incr i} {
             set x [expr {3.615 + 2.43 * $i}]
             place_device vga_stage_pair $x $y
@@ -290,40 +293,40 @@ proc draw_vga_stage {} {
                 B {lassign {sn outp gn} source drain gate}
                 D {lassign {vssa vssa {}} source drain gate}
             }
-            paint_via [expr {$x - 0.645}] [dict get $track $source]
-            paint_via [expr {$x + 0.645}] [dict get $track $drain]
+            paint_via [expr {$x - 0.645}] [expr {$y + [dict get $offset $source]}]
+            paint_via [expr {$x + 0.645}] [expr {$y + [dict get $offset $drain]}]
             if {$gate eq ""} {
                 rect metal1 [expr {$x - 0.76}] [expr {$y + 3.3}] [expr {$x - 0.4}] [expr {$y + 3.89}]
-            } elseif {$gate eq $top_gate} {
+            } elseif {$gate eq "gp"} {
                 paint_via $x [expr {$y + 3.775}] m1 m2 h
             } else {
                 paint_via $x [expr {$y - 3.775}] m1 m2 h
             }
         }
         for {set i 0} {$i <= 6} {incr i} {
-            paint_via [expr {2.4 + 2.43 * $i}] [dict get $track vssa] li m2
+            paint_via [expr {2.4 + 2.43 * $i}] $y li m2
         }
-        dict for {net ty} $track {
+        foreach net {sp outn vssa outp sn} {
+            set ty [expr {$y + [dict get $offset $net]}]
             paint_wire metal2 2.4 $ty [dict get $column $net] $ty
             paint_via [dict get $column $net] $ty
         }
-        set other [expr {$top_gate eq "gp" ? "gn" : "gp"}]
-        foreach net [list $top_gate $other] ty [list [expr {$y + 3.775}] [expr {$y - 3.775}]] {
+        foreach net {gp gn} {
+            set ty [expr {$y + [dict get $offset $net]}]
             paint_wire metal2 [dict get $column $net] $ty 15.765 $ty
             paint_via [dict get $column $net] $ty
         }
-        set top_gate $other
     }
-    paint_wire metal1 [dict get $column gp] 18.255 [dict get $column gp] 34.375
-    paint_wire metal1 [dict get $column gn] 25.805 [dict get $column gn] 26.825
+    paint_wire metal1 [dict get $column gp] 17.235 [dict get $column gp] 34.375
+    paint_wire metal1 [dict get $column gn] 9.685 [dict get $column gn] 26.825
     paint_wire metal2 0.15 34.375 [dict get $column gp] 34.375
     paint_wire metal2 0.15 26.825 [dict get $column gn] 26.825
     pin gp metal2 0 34.225 0.6 34.525 9
     pin gn metal2 0 26.675 0.6 26.975 10
     paint_wire metal1 [dict get $column vssa] 0.5 [dict get $column vssa] [expr {$array_y - 3.795}]
     paint_via [dict get $column vssa] [expr {$array_y - 3.795}] li m1
-    paint_wire metal1 [dict get $column sp] [expr {$rs_y + 1.35}] [dict get $column sp] 29.4
-    paint_wire metal1 [dict get $column sn] [expr {$rs_y + 1.85}] [dict get $column sn] 30.6
+    paint_wire metal1 [dict get $column sp] 15.86 [dict get $column sp] 33.0
+    paint_wire metal1 [dict get $column sn] 11.06 [dict get $column sn] 28.2
     paint_wire metal1 [dict get $column outn] 3.2 [dict get $column outn] [dict get $channel outn]
     paint_wire metal1 [dict get $column outp] 5.77 [dict get $column outp] [dict get $channel outp]
     foreach net {outn outp} {paint_via [dict get $column $net] [dict get $channel $net]}
