@@ -213,13 +213,13 @@ set cmfb_size {
 # az_switch sizes
 # ------------------------------------------------------------------------------
 
-# pmos is xsp and xsn, nmos is xnp and xnn, cap is one of the eight C_az units
+# pmos is xsp and xsn, nmos is xnp and xnn, cap is one of the forty C_az units
 set az_switch_size {
     pmos    {w 1    l 0.35}
     nmos    {w 0.5  l 0.35}
     invp    {w 0.84 l 0.15}
     invn    {w 0.42 l 0.15}
-    cap     {w 15.8 l 15.8}
+    cap     {w 6.9  l 6.9 }
 }
 
 # ------------------------------------------------------------------------------
@@ -901,6 +901,7 @@ proc draw_az_switch {} {
     set rail    1.0
     set left    2.5
     set capgap  1.4
+    set strapgap 1.8
     set rowgap  2.0
     set lane    {inp 0.8 inn 1.6}
 
@@ -931,78 +932,63 @@ proc draw_az_switch {} {
 
     load az_switch
 
-    # Plate pads clear the MIM layer by 1.4 um (capm.11 asks 1.34 to other metal3)
-    set pad [expr {$my2 + 1.8}]
+    # Switch rows at the height of the slice's gate and drain jogs
+    set vdda 42.6
+    set ypmos [expr {$vdda + 0.115 - $pmos_rt}]
+    set ynmos [expr {$ypmos + $pmos_rb - $rowgap - $nmos_rt}]
+    set ymid [expr {($ypmos + $pmos_rb + $ynmos + $nmos_rt) / 2.0}]
+    set line [dict create gp [expr {$ymid + 1.05}] gn [expr {$ymid + 0.45}] \
+        dp [expr {$ymid - 0.45}] dn [expr {$ymid - 1.05}]]
+
+    # C_az array, five columns by eight rows centred on the switch tracks. Each
+    # row is one side, P N N P N P P N from the bottom, so both sides have the
+    # same mean and mean square of row position and the same span, and the
+    # array mirrored about its centre line is itself with the sides swapped.
+    set sides {p n n p n p p n}
     set pitchx [expr {$cx2 - $cx1 + $capgap}]
-    set pitchy [expr {$cy2 - $cy1 + $capgap}]
-    set y1 [expr {$rail + 0.6 + $pad + 1.7}]
-    set y0 [expr {$y1 + $pitchy}]
-    set right [expr {$left + 4 * $pitchx - $capgap}]
+    set pitchy [expr {$cy2 - $cy1 + $strapgap}]
+    set right [expr {$left + 5 * $pitchx - $capgap}]
     set xgp [expr {$right + 1.0}]
     set xgn [expr {$right + 1.8}]
-    set height [expr {$y0 + $pad + 1.7 + 0.6 + $rail}]
-    set bus [dict create \
-        gp,0 [expr {$y0 + $pad + 0.9}] gn,0 [expr {$y0 + $pad + 1.7}] \
-        gn,1 [expr {$y1 - $pad - 0.9}] gp,1 [expr {$y1 - $pad - 1.7}]]
-
-    # C_az array, P N P N in row 0 over N P N P in row 1
-    foreach row {0 1} {
-        set sign [expr {$row ? -1 : 1}]
-        set ycap [set y$row]
-        dict set bus inp,$row [expr {$ycap + $sign * 1.0}]
-        dict set bus inn,$row [expr {$ycap - $sign * 1.0}]
-        set ends {}
-        for {set column 0} {$column < 4} {incr column} {
+    set height [expr {2 * $ymid}]
+    set ends [dict create]
+    for {set row 0} {$row < 8} {incr row} {
+        set side [lindex $sides $row]
+        set ycap [expr {$ymid + ($row - 3.5) * $pitchy}]
+        set outward [expr {$row < 4 ? -1 : 1}]
+        set ystrap [expr {$ycap + $outward * ($cy2 + $strapgap / 2.0)}]
+        dict lappend ends in$side $ycap
+        dict lappend ends g$side $ystrap
+        for {set column 0} {$column < 5} {incr column} {
             set x [expr {$left - $cx1 + $column * $pitchx}]
-            set side [expr {($row + $column) % 2 ? "n" : "p"}]
             place azsw_cap $x $ycap
 
-            # Bottom plate down to its metal2 line, from the margin beside the MIM
-            # layer because via2 must stay 0.1 um off it
+            # Bottom plate down to the row's metal2 line, from the margin beside
+            # the MIM layer because via2 must stay 0.1 um off it
             set xb [expr {$x + $edge}]
-            set yb [dict get $bus in$side,$row]
-            rect m2 [expr {$xb - 0.3}] [expr {$yb - 0.2}] [expr {$xb + 0.3}] [expr {$yb + 0.2}]
-            rect via2 [expr {$xb - 0.2}] [expr {$yb - 0.2}] [expr {$xb + 0.2}] [expr {$yb + 0.2}]
-            dict lappend ends in$side $xb
+            rect m2 [expr {$xb - 0.3}] [expr {$ycap - 0.2}] [expr {$xb + 0.3}] [expr {$ycap + 0.2}]
+            rect via2 [expr {$xb - 0.2}] [expr {$ycap - 0.2}] [expr {$xb + 0.2}] [expr {$ycap + 0.2}]
 
-            # Top plate out past the array edge and down to metal2
+            # Top plate out to the strap in the gap away from the array's centre
             set xt [expr {$x + $plate}]
-            set yt [expr {$ycap + $sign * $pad}]
-            rect m4 [expr {$xt - 0.5}] [expr {$ycap + $sign * ($my2 - 1.0)}] \
-                [expr {$xt + 0.5}] [expr {$yt + $sign * 0.4}]
-            rect m3 [expr {$xt - 0.5}] [expr {$yt - 0.4}] [expr {$xt + 0.5}] [expr {$yt + 0.4}]
-            rect m2 [expr {$xt - 0.3}] [expr {$yt - 0.3}] [expr {$xt + 0.3}] [expr {$yt + 0.3}]
-            rect via3 [expr {$xt - 0.2}] [expr {$yt - 0.2}] [expr {$xt + 0.2}] [expr {$yt + 0.2}]
-            rect via2 [expr {$xt - 0.2}] [expr {$yt - 0.2}] [expr {$xt + 0.2}] [expr {$yt + 0.2}]
-            set yg [dict get $bus g$side,$row]
-            if {abs($yg - $yt) < 1.0} {
-                wire m2 $xt $yt $xt $yg
-            } else {
-                via $xt $yt
-                via $xt $yg
-                wire m1 $xt $yt $xt $yg
-            }
-            dict lappend ends g$side $xt
+            rect m4 [expr {$xt - 0.5}] [expr {$ycap + $outward * ($my2 - 0.4)}] [expr {$xt + 0.5}] $ystrap
         }
 
-        # Plate lines of the row
-        foreach net {inp inn} {
-            set y [dict get $bus $net,$row]
-            set x [dict get $lane $net]
-            wire m2 $x $y [tcl::mathfunc::max {*}[dict get $ends $net]] $y
-            via $x $y
-        }
-        foreach {net x} [list gp $xgp gn $xgn] {
-            set y [dict get $bus $net,$row]
-            wire m2 [tcl::mathfunc::min {*}[dict get $ends $net]] $y $x $y
-            via $x $y
-        }
+        # The strap runs mid-gap, 0.6 um from the bottom-plate contacts of both
+        # rows, because it joins wide top plates and metal4 beside wide metal4
+        # asks 0.4 um (met4.5a)
+        set xg [expr {$side eq "p" ? $xgp : $xgn}]
+        wire m4 [expr {$left - $cx1 + $plate - 0.5}] $ystrap $xg $ystrap 0.72
+        paint_via $xg $ystrap m1 m4
+        wire m2 [dict get $lane in$side] $ycap $xb $ycap
+        via [dict get $lane in$side] $ycap
     }
-    foreach {net x} [concat $lane [list gp $xgp gn $xgn]] {
-        wire m1 $x [dict get $bus $net,1] $x [dict get $bus $net,0] 0.3
+    foreach {net x} [list inp [dict get $lane inp] inn [dict get $lane inn] gp $xgp gn $xgn] {
+        set y [dict get $ends $net]
+        wire m1 $x [tcl::mathfunc::min {*}$y] $x [tcl::mathfunc::max {*}$y] 0.3
     }
-    set inp [dict get $bus inp,0]
-    set inn [dict get $bus inn,1]
+    set inp [lindex [dict get $ends inp] 1]
+    set inn [lindex [dict get $ends inn] 2]
     wire m2 0 $inp [dict get $lane inp] $inp
     wire m2 0 $inn [dict get $lane inn] $inn
 
@@ -1012,16 +998,13 @@ proc draw_az_switch {} {
     set xinv [expr {$xpside + $hx + 1.3}]
     set xnside [expr {2 * $xinv - $xpside}]
     set width [expr {$xnside + $hx + 1.3}]
-    set vdda [expr {$height - $rail}]
-    set ypmos [expr {$vdda + 0.115 - $pmos_rt}]
-    set ynmos [expr {$ypmos + $pmos_rb - $rowgap - $nmos_rt}]
-    set ymid [expr {($ypmos + $pmos_rb + $ynmos + $nmos_rt) / 2.0}]
-    set line [dict create gp [expr {$ymid + 1.05}] gn [expr {$ymid + 0.45}] \
-        dp [expr {$ymid - 0.45}] dn [expr {$ymid - 1.05}]]
 
-    # Rails, ring straps and the switch well
+    # Rails, ring straps and the switch well. The switch rows have a vdda rail
+    # of their own, fed from the top one down the right edge.
     rect m1 0 0 $width $rail
-    rect m1 0 $vdda $width $height
+    rect m1 0 [expr {$height - $rail}] $width $height
+    rect m1 [expr {$xgn + 0.65}] $vdda $width [expr {$vdda + $rail}]
+    rect m1 [expr {$width - $rail}] $vdda $width $height
     rect nwell [expr {$xpside - $pmos_hx - 0.265}] [expr {$ypmos + $pmos_rb - 0.265}] \
         [expr {$xnside + $pmos_hx + 0.265}] [expr {$ypmos + $pmos_rt + 0.265}]
     set base [expr {$ynmos + $nmos_rb}]
@@ -1133,7 +1116,7 @@ proc draw_az_switch {} {
     wire m2 [expr {$xinv - 0.13}] 0.25 [expr {$xaz + 0.13}] 0.25
 
     # Ports, in the subcircuit's order
-    pin vdda m1 0 $vdda $width $height
+    pin vdda m1 0 [expr {$height - $rail}] $width $height
     pin vssa m1 0 0 $width $rail
     pin az   m2 [expr {$xinv - 0.13}] 0 [expr {$xinv + 0.13}] 0.5
     pin inp  m2 0 [expr {$inp - 0.13}] 0.5 [expr {$inp + 0.13}]
@@ -1176,7 +1159,7 @@ proc draw_vga_slice {azsize stagesize otasize} {
     place_cell cmfb_ota  xcm $xota $yota
 
     # Pin heights of the leaves, from their cell origins
-    set az    {gp 40.455 gn 39.855 dp 38.955 dn 38.355 inp 31.6 inn 14.0 az 83.52}
+    set az    {gp 40.455 gn 39.855 dp 38.955 dn 38.355 inp 34.855 inn 43.955 az 58.08}
     set stage {gp 34.375 gn 26.825 outn 35.9 outp 36.5 cm 65.7 vcmfb 78.12
                pd 4.5 vbn 55.5 g1 103.3 g0 103.9 vbp 124.9}
     set ota   {cm 16.205 vcmfb 13.43 pd 21.08 vocm 16.28 vbn 5.215}

@@ -1,6 +1,11 @@
 *-------------------------------------------------------------------------------
 * az_switch.sp -- auto-zero capacitors and gate-to-drain switches
 *-------------------------------------------------------------------------------
+* C_az is twenty units a side of the test-step capacitor C_T's 6.9 um square.
+* The kit's MIM model adds a perimeter term and a width shift to the area
+* term, so only capacitors built of one unit keep C_T/C_az at every
+* capacitor corner.
+*
 * At vocm a gate of regular devices does not conduct at slow_cold, so the
 * PMOS half is LVT and carries the on-resistance. Its well sits at vdda rather
 * than at the signal, because in power-down the drains are pulled to vssa and a
@@ -11,16 +16,47 @@
 *-------------------------------------------------------------------------------
 * Storage capacitors, bottom plate to the driving side
 *-------------------------------------------------------------------------------
-* Four units a side, because the kit's generator stops at 30 um. The sides
-* are interleaved in the layout, so a gradient moves both alike.
-xcp1  gp    inp   sky130_fd_pr__cap_mim_m3_1  w=15.8 l=15.8  $ 0.51 pF unit, four give 2 pF for kT/C and 8 x the stage input
-xcp2  gp    inp   sky130_fd_pr__cap_mim_m3_1  w=15.8 l=15.8  $ unit of C_az
-xcp3  gp    inp   sky130_fd_pr__cap_mim_m3_1  w=15.8 l=15.8  $ unit of C_az
-xcp4  gp    inp   sky130_fd_pr__cap_mim_m3_1  w=15.8 l=15.8  $ unit of C_az
-xcn1  gn    inn   sky130_fd_pr__cap_mim_m3_1  w=15.8 l=15.8  $ matched to xcp1
-xcn2  gn    inn   sky130_fd_pr__cap_mim_m3_1  w=15.8 l=15.8  $ unit of C_az
-xcn3  gn    inn   sky130_fd_pr__cap_mim_m3_1  w=15.8 l=15.8  $ unit of C_az
-xcn4  gn    inn   sky130_fd_pr__cap_mim_m3_1  w=15.8 l=15.8  $ unit of C_az
+* The sides alternate by rows in the layout, so a gradient moves both alike.
+xcp1   gp    inp   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ C_T's unit, 0.1 pF, twenty give 2.0 pF for kT/C and 8 x the stage input
+xcp2   gp    inp   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcp3   gp    inp   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcp4   gp    inp   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcp5   gp    inp   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcp6   gp    inp   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcp7   gp    inp   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcp8   gp    inp   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcp9   gp    inp   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcp10  gp    inp   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcp11  gp    inp   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcp12  gp    inp   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcp13  gp    inp   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcp14  gp    inp   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcp15  gp    inp   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcp16  gp    inp   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcp17  gp    inp   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcp18  gp    inp   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcp19  gp    inp   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcp20  gp    inp   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcn1   gn    inn   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ matched to xcp1
+xcn2   gn    inn   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcn3   gn    inn   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcn4   gn    inn   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcn5   gn    inn   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcn6   gn    inn   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcn7   gn    inn   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcn8   gn    inn   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcn9   gn    inn   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcn10  gn    inn   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcn11  gn    inn   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcn12  gn    inn   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcn13  gn    inn   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcn14  gn    inn   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcn15  gn    inn   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcn16  gn    inn   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcn17  gn    inn   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcn18  gn    inn   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcn19  gn    inn   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcn20  gn    inn   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
 
 *-------------------------------------------------------------------------------
 * Gate-to-own-drain transmission gates
