@@ -940,14 +940,14 @@ proc draw_az_switch {} {
     set line [dict create gp [expr {$ymid + 1.05}] gn [expr {$ymid + 0.45}] \
         dp [expr {$ymid - 0.45}] dn [expr {$ymid - 1.05}]]
 
-    # C_az array, five columns by eight rows centred on the switch tracks. Each
+    # C_az array, six columns by eight rows centred on the switch tracks. Each
     # row is one side, P N N P N P P N from the bottom, so both sides have the
     # same mean and mean square of row position and the same span, and the
     # array mirrored about its centre line is itself with the sides swapped.
     set sides {p n n p n p p n}
     set pitchx [expr {$cx2 - $cx1 + $capgap}]
     set pitchy [expr {$cy2 - $cy1 + $strapgap}]
-    set right [expr {$left + 5 * $pitchx - $capgap}]
+    set right [expr {$left + 6 * $pitchx - $capgap}]
     set xgp [expr {$right + 1.0}]
     set xgn [expr {$right + 1.8}]
     set height [expr {2 * $ymid}]
@@ -959,7 +959,7 @@ proc draw_az_switch {} {
         set ystrap [expr {$ycap + $outward * ($cy2 + $strapgap / 2.0)}]
         dict lappend ends in$side $ycap
         dict lappend ends g$side $ystrap
-        for {set column 0} {$column < 5} {incr column} {
+        for {set column 0} {$column < 6} {incr column} {
             set x [expr {$left - $cx1 + $column * $pitchx}]
             place azsw_cap $x $ycap
 
@@ -1159,7 +1159,7 @@ proc draw_vga_slice {azsize stagesize otasize} {
     place_cell cmfb_ota  xcm $xota $yota
 
     # Pin heights of the leaves, from their cell origins
-    set az    {gp 40.455 gn 39.855 dp 38.955 dn 38.355 inp 34.855 inn 43.955 az 58.08}
+    set az    {gp 40.455 gn 39.855 dp 38.955 dn 38.355 inp 34.855 inn 43.955 az 68.24}
     set stage {gp 34.375 gn 26.825 outn 35.9 outp 36.5 cm 65.7 vcmfb 78.12
                pd 4.5 vbn 55.5 g1 103.3 g0 103.9 vbp 124.9}
     set ota   {cm 16.205 vcmfb 13.43 pd 21.08 vocm 16.28 vbn 5.215}

@@ -1,7 +1,7 @@
 *-------------------------------------------------------------------------------
 * az_switch.sp -- auto-zero capacitors and gate-to-drain switches
 *-------------------------------------------------------------------------------
-* C_az is twenty units a side of the test-step capacitor C_T's 6.9 um square.
+* C_az is twenty-four units a side of the test-step capacitor C_T's 6.9 um square.
 * The kit's MIM model adds a perimeter term and a width shift to the area
 * term, so only capacitors built of one unit keep C_T/C_az at every
 * capacitor corner.
@@ -17,7 +17,7 @@
 * Storage capacitors, bottom plate to the driving side
 *-------------------------------------------------------------------------------
 * The sides alternate by rows in the layout, so a gradient moves both alike.
-xcp1   gp    inp   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ C_T's unit, 0.1 pF, twenty give 2.0 pF for kT/C and 8 x the stage input
+xcp1   gp    inp   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ C_T's unit, 0.1 pF, 24 give 2.4 pF, 9 x the eight-finger input at 24 dB
 xcp2   gp    inp   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
 xcp3   gp    inp   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
 xcp4   gp    inp   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
@@ -37,6 +37,10 @@ xcp17  gp    inp   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
 xcp18  gp    inp   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
 xcp19  gp    inp   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
 xcp20  gp    inp   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcp21  gp    inp   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcp22  gp    inp   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcp23  gp    inp   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcp24  gp    inp   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
 xcn1   gn    inn   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ matched to xcp1
 xcn2   gn    inn   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
 xcn3   gn    inn   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
@@ -57,6 +61,10 @@ xcn17  gn    inn   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
 xcn18  gn    inn   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
 xcn19  gn    inn   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
 xcn20  gn    inn   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcn21  gn    inn   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcn22  gn    inn   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcn23  gn    inn   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
+xcn24  gn    inn   sky130_fd_pr__cap_mim_m3_1  w=6.9 l=6.9  $ unit of C_az
 
 *-------------------------------------------------------------------------------
 * Gate-to-own-drain transmission gates

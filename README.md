@@ -106,8 +106,8 @@ are in `doc/crossings.rst`, and the failures met on the way are in
 
 The slice is drawn by `layout/vga_slice.tcl`, which `make layout` runs in Magic
 in batch. It writes every cell as .mag under `build/layout/`, for the sign-off
-to read, and one GDS of the slice for the picture. Its area is 19759 um²
-(vga_slice.area_um2 from the sign-off run), 227.6 x 86.8 um. The matching that
+to read, and one GDS of the slice for the picture. Its area is 20641 um²
+(vga_slice.area_um2 from the sign-off run), 237.8 x 86.8 um. The matching that
 it draws is listed below.
 
 | group | arrangement |
@@ -117,7 +117,7 @@ it draws is listed below.
 | fixed loads | two abutting rows of eight W=4 L=4 units, p n p n n p over n p n p p n, dummies at the ends |
 | CMFB copies | one row, D p n n p D |
 | R_cm strings and R_S | one array of unit resistors, the two sides alternating, dummy columns at both ends |
-| C_az | eight rows of five units of C_T's size, each row one side, P N N P N P P N from the bottom, gate and drain tracks twisted about the clock axis |
+| C_az | eight rows of six units of C_T's size, each row one side, P N N P N P P N from the bottom, gate and drain tracks twisted about the clock axis |
 | stage capacitors | 2 x 2 units, each pair on a diagonal |
 | CMFB pair and loads | D A B B A D rows with shorted dummies |
 
