@@ -12,7 +12,7 @@ from pathlib import Path
 import pytest
 
 from cases import tester_records as records
-from lomar import tester
+from lomar import netlist, tester
 
 ROOT   = Path(__file__).resolve().parents[1]
 CASES  = records.FOLDER
@@ -133,10 +133,24 @@ STEP_TOLERANCE_DB = 0.1
 
 
 def test_injected_step_by_hand():
-    # 0.24 V x 0.9975 x 99.405 fF/(4 x 508.805 fF + 89.45 fF), C = 2.0 fF/um2 (w + 0.15 um)^2
-    assert tester.injected_step_mv(1.8) == pytest.approx(11.2006, abs=1e-3)
-    assert tester.injected_step_mv(1.62) == pytest.approx(10.0805, abs=1e-3)
+    # 0.24 V x 0.9975 x 99.405 fF/(24 x 99.405 fF + 125.50 fF), C = 2.0 fF/um2 (w + 0.15 um)^2
+    assert tester.injected_step_mv(1.8) == pytest.approx(9.4765, abs=1e-3)
+    assert tester.injected_step_mv(1.62) == pytest.approx(8.5288, abs=1e-3)
     assert tester.injected_step_mv(1.98) / tester.injected_step_mv(1.62) == pytest.approx(1.98 / 1.62)
+
+
+def mim_units(path, cell, top, bottom):
+    found = netlist.cell(netlist.read(path), cell)
+    return [(float(device.params["w"]), float(device.params["l"])) for device in found.devices
+            if device.kind == "mim" and device.nodes[:2] == [top, bottom]]
+
+
+@pytest.mark.parametrize("cell, top, bottom, units", [
+    ("az_switch", "gp", "inp", tester.AZ_CAP_UNITS), ("az_switch", "gn", "inn", tester.AZ_CAP_UNITS),
+    ("step_div", "ctp", "plate_p", tester.TEST_CAP_UNITS), ("step_div", "ctn", "plate_n", tester.TEST_CAP_UNITS)])
+def test_step_constants_are_the_netlists_units(cell, top, bottom, units):
+    unit = (tester.CAP_UNIT_UM, tester.CAP_UNIT_UM)
+    assert mim_units(ROOT / "netlist" / f"{cell}.sp", cell, top, bottom) == [unit] * units
 
 
 def test_tm_step_records_give_the_known_figures():
@@ -148,14 +162,14 @@ def test_tm_step_records_give_the_known_figures():
 
     supplies = sorted({(record.supply, round(record.step, 4)) for record in device.records
                        if record.injected})
-    assert supplies == [(1.62, 10.0805), (1.8, 11.2006)]
+    assert supplies == [(1.62, 8.5288), (1.8, 9.4765)]
 
 
 def test_tm_step_command_prints_each_supply():
     result = command(CASES / "tm_step.csv")
     assert result.returncode == 0, result.stderr
-    assert "tm_step: 2 records at vdda 1.620 V, step 10.0805 mV" in result.stdout
-    assert "tm_step: 3 records at vdda 1.800 V, step 11.2006 mV" in result.stdout
+    assert "tm_step: 2 records at vdda 1.620 V, step 8.5288 mV" in result.stdout
+    assert "tm_step: 3 records at vdda 1.800 V, step 9.4765 mV" in result.stdout
     assert result.stdout.rstrip().endswith("result: pass")
 
 

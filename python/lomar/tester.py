@@ -18,9 +18,9 @@ times the capacitor ratio,
 where k_div is the loss of the divider's switch and C_gi the extracted wiring
 between each gate and its own input, less that to the other input. The input
 pair's gate capacitance loads the injected step and an input step alike, so it
-drops out. The constants below (Injected step) hold the kit's typical MIM
-figures, so the step is 6.22 mV per volt of vdda. The process spread of the
-MIM edge term moves the ratio by about 2%, which the tester cannot see.
+drops out. C_T and C_az are built of one MIM unit, so their ratio holds at
+every capacitor corner, and the constants below (Injected step) give 5.26 mV
+per volt of vdda. Only C_gi, about 5% of C_az, does not follow the corner.
 
 Record file
 -----------
@@ -125,16 +125,18 @@ LimitsError  = limits.LimitsError
 # ------------------------------------------------------------------------------
 # Injected step
 # ------------------------------------------------------------------------------
-# Re-derive these after a change of netlist/step_div.sp, netlist/az_switch.sp
-# or the slice's layout. AZ_COUPLING_FF is the mean of the extracted gp-inp and
-# gn-inn wiring of az_switch less the mean of gp-inn and gn-inp.
+# C_T is one unit and C_az AZ_CAP_UNITS units of the same MIM square, so the
+# ratio of the two holds at every capacitor corner. Re-derive these after a
+# change of netlist/step_div.sp, netlist/az_switch.sp or the slice's layout.
+# AZ_COUPLING_FF is the mean of the extracted gp-inp and gn-inn wiring of
+# az_switch less the mean of gp-inn and gn-inp (signoff extract of az_switch).
 
 MIM_CA_FF_UM2   = 2.0           # sw_cap_mim_ca, typical
 MIM_DW_UM       = 0.15          # sw_cap_mim_dw, typical
-TEST_CAP_UM     = 6.9           # C_T, one square unit
-AZ_CAP_UM       = 15.8          # C_az, square unit
-AZ_CAP_UNITS    = 4
-AZ_COUPLING_FF  = 89.45
+CAP_UNIT_UM     = 6.9           # square unit of C_T and C_az
+TEST_CAP_UNITS  = 1
+AZ_CAP_UNITS    = 24
+AZ_COUPLING_FF  = 125.50
 TAP_STEP        = 2 / 15        # of vdda, differential plate step
 DIVIDER_LOSS    = 0.9975        # 240 ohm switch above a 100 kohm string
 
@@ -146,8 +148,9 @@ def mim_ff(side):
 
 def injected_step_mv(vdda):
     """Input-referred differential tm_step step at supply vdda in volts."""
-    coupling = AZ_CAP_UNITS * mim_ff(AZ_CAP_UM) + AZ_COUPLING_FF
-    return 1e3 * TAP_STEP * DIVIDER_LOSS * vdda * mim_ff(TEST_CAP_UM) / coupling
+    unit = mim_ff(CAP_UNIT_UM)
+    coupling = AZ_CAP_UNITS * unit + AZ_COUPLING_FF
+    return 1e3 * TAP_STEP * DIVIDER_LOSS * vdda * TEST_CAP_UNITS * unit / coupling
 
 
 @dataclass
