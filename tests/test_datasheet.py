@@ -9,12 +9,13 @@ from pathlib import Path
 
 import pytest
 
-from cases import model_record
+from cases import model_record, synth
 from lomar import datasheet
 from lomar.datasheet import CORNERS, DatasheetError, Row, Value
 
 CASE = Path(__file__).resolve().parent / "cases" / "datasheet"
 TEMPERATURES = {"typical": 27.0, "slow_cold": -20.0, "fast_hot": 85.0}
+TYPICAL_GAINS = {6: 6.2, 12: 12.1, 18: 18.0, 24: 24.1}    # dB, the case's values.csv
 README = f"""# project
 
 ## 1 Results
@@ -27,11 +28,19 @@ old table
 """
 
 
+def write_frames(runs, gains=TYPICAL_GAINS):
+    path = runs / "lomar_vga" / datasheet.FRAME_TABLE
+    path.parent.mkdir(parents=True, exist_ok=True)
+    return synth.write(path, synth.bench([synth.Frame(setting=setting, gain_db=gain) for setting, gain in gains.items()]))
+
+
 @pytest.fixture
 def runs(tmp_path):
-    """The case's runs with a model record at each corner."""
+    """The case's runs with a model record at each corner and a frame table
+    at typical."""
     folder = tmp_path / "runs"
     shutil.copytree(CASE / "runs", folder)
+    write_frames(folder)
     for corner in CORNERS:
         record = model_record.record()
         record["corner"] = {"name": corner, "vdd": 1.8, "temp": TEMPERATURES[corner]}
@@ -59,6 +68,10 @@ def values_file(runs):
     return runs / "lomar_vga" / "spec" / "values.csv"
 
 
+def supply_log(runs, corner):
+    return runs / "lomar_vga" / "spec" / "supply" / corner / "run.log"
+
+
 # ------------------------------------------------------------------------------
 # Min, typical and max
 # ------------------------------------------------------------------------------
@@ -67,7 +80,8 @@ def test_known_numbers(runs):
     found = sheet(runs)
     for name, low, typical, high in (("gain_6db", 5.8, 6.2, 6.4), ("gain_12db", 11.9, 12.1, 12.3),
                                      ("gain_18db", 17.7, 18.0, 18.2), ("gain_24db", 23.2, 24.1, 24.4),
-                                     ("noise_hot", 25.0, 26.0, 27.0), ("stage_gain", 0.3, 0.4, 0.5)):
+                                     ("noise_hot", 25.0, 26.0, 27.0), ("stage_gain", 0.3, 0.4, 0.5),
+                                     ("idd_active", 200.0, 200.0, 280.0), ("idd_pd", 0.005, 0.005, 0.4)):
         entry = item(found, name)
         assert (entry.low, entry.typical, entry.high) == (low, [typical], high), name
 
@@ -118,8 +132,8 @@ def test_status_words(runs):
         "offset_stretch": "stretch missed",
         "noise":          "missed",
         "cmfb_pm":        "not run at slow_cold",
-        "idd_active":     "met",
-        "idd_pd":         "met",
+        "idd_active":     "met, not run at slow_cold",
+        "idd_pd":         "met, not run at slow_cold",
         "linearity":      "met",
         "model_gain":     "pending",
         "logic_bench":    "not run",
@@ -171,8 +185,81 @@ def test_missing_corner_is_shown(runs):
 
 def test_row_at_named_corners(runs):
     found = sheet(runs)
-    assert datasheet.cells(item(found, "idd_pd"))[:4] == ["Power-down supply current, at fast_hot", "0.400", "-", "0.400"]
-    assert datasheet.cells(item(found, "idd_active"))[0] == "Active supply current, at typical"
+    assert datasheet.cells(item(found, "idd_pd"))[:5] == ["Power-down supply current", "0.00500", "0.00500", "0.400",
+                                                          "at most 1 at fast_hot"]
+    assert datasheet.cells(item(found, "idd_active"))[:5] == ["Active supply current", "200", "200", "280",
+                                                              "at most 300 at typical"]
+
+
+# ------------------------------------------------------------------------------
+# Figures at the corners a row is not judged at
+# ------------------------------------------------------------------------------
+
+def set_supply(runs, corner, active):
+    path = supply_log(runs, corner)
+    path.write_text(path.read_text().replace("idd_active_ua = 2.8000000000e+02", f"idd_active_ua = {active:.10e}"))
+
+
+@pytest.mark.parametrize("active, low, high", [(280.0, 200.0, 280.0), (150.0, 150.0, 200.0)])
+def test_other_corner_either_side_of_typical(runs, active, low, high):
+    set_supply(runs, "fast_hot", active)
+    entry = item(sheet(runs), "idd_active")
+    assert (entry.low, entry.typical, entry.high) == (low, [200.0], high)
+    assert entry.status == "met, not run at slow_cold"
+
+
+def test_other_corner_does_not_judge(runs):
+    set_supply(runs, "fast_hot", 450.0)
+    entry = item(sheet(runs), "idd_active")
+    assert entry.high == 450.0 and entry.status == "met, not run at slow_cold"
+
+
+def test_run_without_a_judged_value_is_not_read(runs):
+    text = values_file(runs).read_text().replace("idd_active,typical,200.0,uA,schematic\n", "")
+    values_file(runs).write_text(text)
+    found = sheet(runs)
+    assert datasheet.cells(item(found, "idd_pd"))[1:4] == ["0.400", "not run", "0.400"]
+    assert item(found, "idd_pd").status == "met, not run at typical, slow_cold"
+    assert datasheet.cells(item(found, "idd_active"))[1:4] == ["280", "not run", "280"]
+    assert item(found, "idd_active").status == "not run at typical, slow_cold"
+
+
+def test_other_corner_keeps_the_row_conditions(tmp_path):
+    row = Row("lomar_vga", "noise_hot", "noise.vn_nv", maximum=40.0, unit="nV/rtHz", corners=("typical",),
+              conditions={"temp": [85]})
+    values = [Value("typical", 26.0, "schematic", "typical temp=85")]
+    points = {"noise": {"typical temp=85": "schematic", "fast_hot temp=85": "configured", "fast_hot": "schematic"}}
+    for folder, figure in (("fast_hot_temp_85", 25.0), ("fast_hot", 99.0)):
+        (tmp_path / "spec" / "noise" / folder).mkdir(parents=True)
+        (tmp_path / "spec" / "noise" / folder / "run.log").write_text(f"vn_nv = {figure}\n")
+    other = datasheet.other_corners(tmp_path, row, values, points)
+    assert other == [Value("fast_hot", 25.0, "configured", "fast_hot temp=85")]
+
+
+def test_post_log_replaces_the_deck_figure(tmp_path):
+    folder = tmp_path / "spec" / "frame" / "fast_hot"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("frames_ok = 2\n")
+    (folder / "post.log").write_text("lomar.frame: interpreter /usr/bin/python3\nframes_ok = 4\n")
+    row = Row("lomar_vga", "function_typical", "frame.frames_ok", minimum=4.0, corners=("typical",))
+    other = datasheet.other_corners(tmp_path, row, [], {"frame": {"fast_hot": "schematic"}})
+    assert [value.value for value in other] == [4.0]
+
+
+@pytest.mark.parametrize("text, words", [("idd_active_ua = 2.8x02", "not a number"),
+                                         ("idd_active_ua = nan", "not a finite number"),
+                                         ("idd_pd_ua = 0.4", "no line 'idd_active_ua = number'")])
+def test_garbled_log_fails(runs, text, words):
+    supply_log(runs, "fast_hot").write_text(text + "\n")
+    with pytest.raises(DatasheetError, match=words):
+        sheet(runs)
+
+
+def test_missing_log_of_a_judged_run_fails(tmp_path, runs, capsys):
+    shutil.rmtree(supply_log(runs, "fast_hot").parent)
+    assert run_main(tmp_path, runs) == 1
+    assert "supply/fast_hot: no line 'idd_active_ua = number'" in capsys.readouterr().err
+    assert not (tmp_path / "doc").exists()
 
 
 def test_pending_keys():
@@ -197,6 +284,7 @@ def test_limit_text():
     assert datasheet.limit_text(Row("a", "b", "c.d", minimum=55)) == "at least 55"
     assert datasheet.limit_text(Row("a", "b", "c.d", maximum=0.3)) == "at most 0.3"
     assert datasheet.limit_text(Row("a", "b", "c.d", -1, 1)) == "-1 to 1"
+    assert datasheet.limit_text(Row("a", "b", "c.d", -1, 1, corners=("typical", "fast_hot"))) == "-1 to 1 at typical, fast_hot"
 
 
 def test_rst_and_markdown_give_the_same_figures(runs):
@@ -319,10 +407,62 @@ def test_command_writes_table_readme_and_plots(tmp_path, runs):
     rst = (doc / "characteristics.rst").read_text()
     readme = (tmp_path / "README.md").read_text()
     assert "old table" not in readme and readme.endswith(datasheet.END + "\n\n## 2 Use\n")
-    for name in ("gain_code.png", "noise.png", "linearity.png"):
+    for name in ("gain_code.png", "noise.png", "linearity.png", "frame.png"):
         content = (doc / name).read_bytes()
         assert content.startswith(b"\x89PNG") and 5_000 < len(content) < 100_000, name
     assert rst.count("\n   * - ") == len(sheet(runs).items) + 1
+
+
+# ------------------------------------------------------------------------------
+# Frame plot
+# ------------------------------------------------------------------------------
+
+def test_frame_plot_labels_the_gains_of_values_csv(runs, monkeypatch):
+    captions = []
+    draw = datasheet.plot_frame.plot
+    monkeypatch.setattr(datasheet.plot_frame, "plot", lambda *args: captions.append(args[3]) or draw(*args))
+    content, gains = datasheet.frame_picture(runs, sheet(runs))
+    assert content.startswith(b"\x89PNG") and 5_000 < len(content) < 150_000
+    assert gains == pytest.approx(TYPICAL_GAINS, abs=1e-4)
+    assert "version line of the datasheet test runs" in captions[0]
+    assert "(schematic)" in captions[0] and "lomar_vga" in captions[0]
+
+
+@pytest.mark.parametrize("shift", [0.01, -0.01])
+def test_frame_plot_of_another_run_fails(runs, shift):
+    write_frames(runs, TYPICAL_GAINS | {12: 12.1 + shift})
+    with pytest.raises(DatasheetError, match="gain_12db 12.1000 dB at typical, so they are not of the same run"):
+        datasheet.frame_picture(runs, sheet(runs))
+
+
+@pytest.mark.parametrize("shift", [0.01, -0.01])
+def test_values_of_another_run_fail_the_frame_plot(runs, shift):
+    text = values_file(runs).read_text().replace("gain_18db,typical,18.0,", f"gain_18db,typical,{18.0 + shift},")
+    values_file(runs).write_text(text)
+    with pytest.raises(DatasheetError, match="the 18 dB frame gives 18.0000 dB and row gain_18db"):
+        datasheet.frame_picture(runs, sheet(runs))
+
+
+def test_frame_plot_needs_one_typical_gain(runs):
+    text = values_file(runs).read_text().replace("gain_24db,typical,24.1,dB,schematic\n", "")
+    values_file(runs).write_text(text)
+    with pytest.raises(DatasheetError, match="gain_24db has 0 values at typical"):
+        datasheet.frame_picture(runs, sheet(runs))
+
+
+def test_missing_frame_table_fails_the_command(tmp_path, runs, capsys):
+    (runs / "lomar_vga" / datasheet.FRAME_TABLE).unlink()
+    assert run_main(tmp_path, runs) == 1
+    assert "frame.txt: missing, so the frame plot has no run" in capsys.readouterr().err
+    assert not (tmp_path / "doc").exists()
+
+
+def test_garbled_frame_table_fails(runs):
+    path = runs / "lomar_vga" / datasheet.FRAME_TABLE
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:100] + ["1.0 garbled"] + lines[100:]) + "\n")
+    with pytest.raises(DatasheetError, match="cannot parse the line"):
+        datasheet.frame_picture(runs, sheet(runs))
 
 
 # ------------------------------------------------------------------------------

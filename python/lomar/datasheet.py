@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 
 """Writes doc/characteristics.rst, the README's copy of its table, and the
-gain, noise and linearity plots from the last sign-off runs.
+gain, noise, linearity and frame plots from the last sign-off runs.
 
     python3 -m lomar.datasheet --runs build/signoff --doc doc --readme README.md"""
 
@@ -27,7 +27,7 @@ import numpy as np  # noqa: E402
 from matplotlib import pyplot, ticker  # noqa: E402
 from PIL import Image  # noqa: E402
 
-from lomar import model  # noqa: E402
+from lomar import frame, model, plot_frame  # noqa: E402
 
 ROOT          = Path(__file__).resolve().parents[2]
 CORNERS       = ("typical", "slow_cold", "fast_hot")
@@ -37,6 +37,9 @@ BEGIN         = "<!-- characteristics begin: written by python/lomar/datasheet.p
 END           = "<!-- characteristics end -->"
 NOT_RUN       = "not run"
 INCLUDE_DEPTH = 8
+BENCH_LOGS    = ("run.log", "post.log", "command.log")
+FRAME_TABLE   = Path("spec", "frame", "typical", "frame.txt")
+GAIN_MATCH    = 1e-3    # dB, frame plot against values.csv
 
 # signoff writes "layout" for an analog configuration and "configured" for a
 # models one whose cells all come from their extracted layouts.
@@ -55,6 +58,11 @@ NOISE_TICKS  = (10, 20, 30, 40, 60, 100, 200, 300)    # nV/rtHz
 SWEEP_REACH  = 2.5            # times the linearity staircase's end
 SWEEP_POINTS = 201
 OUTPUT_REACH = 650.0          # mV, plot limit
+
+# A line 'name = number' as signoff reads it from a bench's logs, with the
+# prefix that ngspice gives a vector of another plot
+FIGURE = re.compile(r"\s*(?:(?:const|[a-z]+\d+)\.)?([A-Za-z_]\w*)\s*=\s*(\S*)")
+COMPLEX_ZERO = re.compile(r",-?0\.0*e\+00$")
 
 WHERE = re.compile(r"^(?P<corner>[A-Za-z]\w*)(?P<changes>(?: [\w.]+=\S+)*)(?: sample \d+)?"
                    r"(?:, (?P<statistic>\S+) of (?P<samples>\d+) samples)?$")
@@ -80,6 +88,7 @@ class Row:
     stretch: bool = False
     corners: tuple = CORNERS
     statistic: str = "worst"
+    conditions: dict = field(default_factory=dict)
 
     @property
     def bench(self):
@@ -135,7 +144,7 @@ def configuration(root, path):
                                      f"which is not {', '.join(CORNERS)}")
             rows.append(Row(name, entry["name"], entry["figure"], entry.get("min"), entry.get("max"),
                             entry.get("unit", ""), entry.get("about", ""), bool(entry.get("stretch", False)),
-                            named, entry.get("statistic", "worst")))
+                            named, entry.get("statistic", "worst"), entry.get("at", {})))
     return Configuration(name, path, rows)
 
 
@@ -241,6 +250,85 @@ def read_values(path, config):
 
 
 # ------------------------------------------------------------------------------
+# Figures at the corners a row is not judged at
+# ------------------------------------------------------------------------------
+
+def judged_points(config, values):
+    """{bench: {point: netlist}} of the nominal runs that gave a judged row a
+    value. signoff voids a failed run without marking its folder, so only
+    these runs are read for other figures."""
+    rows = {row.name: row for row in config.rows}
+    points = {}
+    for name, found in values.items():
+        if rows[name].statistic != "worst":
+            continue
+        for value in found:
+            if " sample " not in f"{value.where} ":
+                points.setdefault(rows[name].bench, {})[value.where] = value.netlist
+    return points
+
+
+def folder_name(point):
+    return re.sub(r"[^\w.+-]", "_", point)
+
+
+def logged_figures(folder):
+    """Figures printed in the logs of one bench run, {lower-case name: [(text,
+    place)]}. A name in a later log replaces the same name in an earlier one,
+    as a post script's figures do."""
+    found = {}
+    for log in BENCH_LOGS:
+        path = folder / log
+        if not path.is_file():
+            continue
+        figures = {}
+        for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+            if match := FIGURE.match(line):
+                figures.setdefault(match[1].lower(), []).append((match[2], f"{path}:{number}"))
+        found |= figures
+    return found
+
+
+def logged_value(text, place, quantity):
+    try:
+        number = float(COMPLEX_ZERO.sub("", text))
+    except ValueError:
+        raise DatasheetError(f"{place}: {quantity} reads {text!r}, not a number") from None
+    if not math.isfinite(number):
+        raise DatasheetError(f"{place}: {quantity} reads {text!r}, not a finite number")
+    return number
+
+
+def other_corners(folder, row, values, points):
+    """Values of the row's figure at the corners it is not judged at, from
+    the logs of the bench's runs under folder (one configuration's runs)."""
+    if row.statistic != "worst" or set(row.corners) == set(CORNERS):
+        return []
+    if row.conditions:
+        changes = sorted({WHERE.match(value.where)["changes"] for value in values})
+    else:
+        changes = [""]
+    quantity = row.figure.rpartition(".")[2].lower()
+    ran = points.get(row.bench, {})
+    found = []
+    for corner in CORNERS:
+        if corner in row.corners:
+            continue
+        for change in changes:
+            point = corner + change
+            if point not in ran:
+                continue
+            run = folder / "spec" / row.bench / folder_name(point)
+            lines = logged_figures(run).get(quantity)
+            if not lines:
+                raise DatasheetError(f"{run}: no line '{quantity} = number' in {', '.join(BENCH_LOGS)}, "
+                                     f"though the run gave other rows their values")
+            numbers = [logged_value(text, place, quantity) for text, place in lines]
+            found += [Value(corner, number, ran[point], point) for number in dict.fromkeys(numbers)]
+    return found
+
+
+# ------------------------------------------------------------------------------
 # Characteristics
 # ------------------------------------------------------------------------------
 
@@ -277,12 +365,16 @@ def gain_text(value):
 
 def limit_text(row):
     if row.minimum is not None and row.maximum is not None:
-        return f"{row.minimum:g} to {row.maximum:g}"
-    if row.minimum is not None:
-        return f"at least {row.minimum:g}"
-    if row.maximum is not None:
-        return f"at most {row.maximum:g}"
-    return "none"
+        text = f"{row.minimum:g} to {row.maximum:g}"
+    elif row.minimum is not None:
+        text = f"at least {row.minimum:g}"
+    elif row.maximum is not None:
+        text = f"at most {row.maximum:g}"
+    else:
+        return "none"
+    if set(row.corners) != set(CORNERS):
+        text += f" at {', '.join(row.corners)}"
+    return text
 
 
 def source_text(row, values):
@@ -292,41 +384,48 @@ def source_text(row, values):
     return BENCH_SOURCES.get(row.bench, "{netlist}").format(netlist=netlists)
 
 
-def status_text(row, values, missing, pending):
+def status_text(row, values, absent, pending):
+    """The verdict over the corners the row is judged at, and every corner of
+    the three at which its figure was not run."""
+    missing = [corner for corner in row.corners if corner in absent]
     if not values:
-        return "pending" if pending else NOT_RUN
+        if pending:
+            return "pending"
+        return NOT_RUN if len(absent) == len(CORNERS) else f"{NOT_RUN} at {', '.join(absent)}"
     if not all(row.within(value.value) for value in values):
         word = "stretch missed" if row.stretch else "missed"
     elif row.minimum is None and row.maximum is None:
         word = "measured"
     else:
         word = "met"
-    if missing:
-        gap = f"not run at {', '.join(missing)}"
-        word = gap if word in ("met", "measured") else f"{word}, {gap}"
-    if pending and word != "met":
+    verdict = word
+    if absent:
+        gap = f"{NOT_RUN} at {', '.join(absent)}"
+        word = gap if missing and word in ("met", "measured") else f"{word}, {gap}"
+    if pending and verdict != "met":
         word += ", pending"
     return word
 
 
-def characterise(row, values, pending_keys):
+def characterise(row, values, pending_keys, other=()):
+    """values are those of the corners the row is judged at, other those of
+    the remaining corners."""
     found = Characteristic(row)
+    every = [*values, *other]
     found.missing = [corner for corner in row.corners if not any(value.corner == corner for value in values)]
-    found.source = source_text(row, values)
-    found.status = status_text(row, values, found.missing, is_pending(pending_keys, row))
-    if values:
-        numbers = [value.value for value in values]
+    absent = [corner for corner in CORNERS if not any(value.corner == corner for value in every)]
+    found.source = source_text(row, every)
+    found.status = status_text(row, values, absent, is_pending(pending_keys, row))
+    if every:
+        numbers = [value.value for value in every]
         found.low, found.high = min(numbers), max(numbers)
-        found.typical = sorted(value.value for value in values if value.corner == "typical")
+        found.typical = sorted(value.value for value in every if value.corner == "typical")
     return found
 
 
 def parameter_text(row):
     text = (row.about or row.name).strip()
-    text = text[0].upper() + text[1:]
-    if set(row.corners) != set(CORNERS):
-        text += f", at {', '.join(row.corners)}"
-    return text
+    return text[0].upper() + text[1:]
 
 
 def cells(item):
@@ -337,7 +436,7 @@ def cells(item):
     else:
         low, high = text(item.low), text(item.high)
         if not item.typical:
-            typical = NOT_RUN if "typical" in item.row.corners else "-"
+            typical = NOT_RUN
         elif len(item.typical) == 1:
             typical = text(item.typical[0])
         else:
@@ -368,8 +467,12 @@ def characteristics(root, runs):
     configs = configurations(root)
     values, items = {}, []
     for config in configs:
-        values[config.name] = read_values(runs / config.name / "spec" / "values.csv", config)
-        items += [characterise(row, values[config.name][row.name], pending_keys) for row in config.rows]
+        found = read_values(runs / config.name / "spec" / "values.csv", config)
+        points = judged_points(config, found)
+        for row in config.rows:
+            other = other_corners(runs / config.name, row, found[row.name], points)
+            items.append(characterise(row, found[row.name], pending_keys, other))
+        values[config.name] = found
     return Sheet(version, configs, values, items)
 
 
@@ -384,9 +487,13 @@ def runs_sentence(version, names):
 
 
 INTRO = ("Every row of the specification is listed below, the project's own rows after "
-         "those of the limits files. Min and max are taken over the three corners "
-         "(typical, slow_cold and fast_hot), and for a 3-sigma row over the lower and "
-         "upper bounds of its samples at each corner.")
+         "those of the limits files. Min, typical and max are taken over the three corners "
+         "(typical, slow_cold and fast_hot), whether or not the row's limit applies at all "
+         "of them, and for a 3-sigma row over the lower and upper bounds of its samples at "
+         "each corner. A limit that applies at fewer corners names them, and the status "
+         "judges those corners alone. A figure at a corner where its row is not judged is "
+         "read from the log of the bench's run there, and a corner at which the bench did "
+         "not run is named in the status.")
 
 
 def wrap(text):
@@ -687,45 +794,96 @@ def render_agreement(sheet, records):
 # Command line
 # ------------------------------------------------------------------------------
 
-def figure_rows(sheet):
-    """Rows and values of the model's configuration that the plots mark."""
+def model_row(sheet, figure):
+    """The first row of the model's configuration on figure, and its values."""
     config = next((config for config in sheet.configs if config.name == MODEL_CONFIG), None)
     if config is None:
         raise DatasheetError(f"there is no configuration {MODEL_CONFIG}")
-    values = sheet.values[MODEL_CONFIG]
+    for row in config.rows:
+        if row.figure == figure:
+            return row, sheet.values[MODEL_CONFIG][row.name]
+    raise DatasheetError(f"{config.path}: no row has the figure {figure}")
 
-    def of(figure):
-        for row in config.rows:
-            if row.figure == figure:
-                return row, values[row.name]
-        raise DatasheetError(f"{config.path}: no row has the figure {figure}")
 
+def gain_rows(sheet):
     gains = {}
     for setting in model.NOMINAL_DB.values():
-        row, found = of(f"frame.gain_db_{setting}")
+        row, found = model_row(sheet, f"frame.gain_db_{setting}")
         if row.minimum is None or row.maximum is None:
-            raise DatasheetError(f"{config.path}: row {row.name} needs both limits for the gain plot")
+            raise DatasheetError(f"row {row.name} needs both limits for the gain plots")
         gains[setting] = (row, found)
-    return gains, of("noise.vn_nv")[0], of("linearity.nonlin_pct"), linearity_spans(*of("linearity.span_mv"))
+    return gains
 
 
-def picture(draw, *args):
-    """PNG bytes of one plot. Lines and text need no more than a 256-colour
+def figure_rows(sheet):
+    """Rows and values of the model's configuration that the plots mark."""
+    return (gain_rows(sheet), model_row(sheet, "noise.vn_nv")[0], model_row(sheet, "linearity.nonlin_pct"),
+            linearity_spans(*model_row(sheet, "linearity.span_mv")))
+
+
+def pack(drawn):
+    """PNG bytes of a drawn plot. Lines and text need no more than a 256-colour
     palette, which keeps each file near a third of its RGBA size."""
-    drawn, packed = io.BytesIO(), io.BytesIO()
-    draw(*args, drawn)
+    packed = io.BytesIO()
     drawn.seek(0)
     Image.open(drawn).convert("RGB").quantize(colors=256).save(packed, format="PNG", optimize=True)
     return packed.getvalue()
 
 
+def picture(draw, *args):
+    drawn = io.BytesIO()
+    draw(*args, drawn)
+    return pack(drawn)
+
+
+def frame_picture(runs, sheet):
+    """PNG bytes of the frame plot of the sign-off run at typical, and the
+    gains that it labels. Each gain must be the one that values.csv gives at
+    typical, so that the plot and the table are of the same run."""
+    path = runs / MODEL_CONFIG / FRAME_TABLE
+    if not path.is_file():
+        raise DatasheetError(f"{path}: missing, so the frame plot has no run")
+    gains = gain_rows(sheet)
+    wake, _ = model_row(sheet, plot_frame.WAKE)
+    if wake.maximum is None:
+        raise DatasheetError(f"row {wake.name} has no max, so the frame plot has no wake-up mark")
+
+    expected = {}
+    for setting, (row, found) in gains.items():
+        typical = [value for value in found if value.corner == "typical"]
+        if len(typical) != 1:
+            raise DatasheetError(f"row {row.name} has {len(typical)} values at typical, not one, "
+                                 "so the frame plot cannot be checked against it")
+        expected[setting] = (row, typical[0])
+    netlists = " and ".join(dict.fromkeys(NETLISTS[value.netlist] for _, value in expected.values()))
+    caption = f"Frame bench at typical ({netlists}), sign-off run of {MODEL_CONFIG} made on {sheet.version}"
+
+    limits = {setting: (row.minimum, row.maximum) for setting, (row, _) in gains.items()}
+    drawn = io.BytesIO()
+    try:
+        table = frame.read_table(path)
+        labelled = plot_frame.plot(table, frame.measure(table, limits), wake.maximum, caption, drawn)
+    except frame.BenchError as error:
+        raise DatasheetError(f"{path}: {error}") from error
+
+    for setting, (row, value) in expected.items():
+        if setting not in labelled:
+            raise DatasheetError(f"{path}: the {setting} dB frame has no gain, while row {row.name} "
+                                 f"gives {value.value:.4f} dB at typical")
+        if abs(labelled[setting] - value.value) > GAIN_MATCH:
+            raise DatasheetError(f"{path}: the {setting} dB frame gives {labelled[setting]:.4f} dB and row "
+                                 f"{row.name} {value.value:.4f} dB at typical, so they are not of the same run")
+    return pack(drawn), labelled
+
+
 def plots(runs, sheet):
-    """PNG bytes of the three plots, by file name."""
+    """PNG bytes of the four plots, by file name."""
     records = model_records(runs)
     gains, noise_row, (linearity_row, nonlinearity), spans = figure_rows(sheet)
     return {"gain_code.png": picture(plot_gain, records, gains),
             "noise.png": picture(plot_noise, records, noise_row.maximum),
-            "linearity.png": picture(plot_linearity, records, nonlinearity, spans, linearity_row.maximum)}
+            "linearity.png": picture(plot_linearity, records, nonlinearity, spans, linearity_row.maximum),
+            "frame.png": frame_picture(runs, sheet)[0]}
 
 
 def main(argv=None):
