@@ -3,8 +3,11 @@
 # ------------------------------------------------------------------------------
 
 CONFIG    := signoff/lomar_vga.toml
-PYTHON    ?= python3
-FRAME     := build/signoff/frame_typical
+VENV      := $(CURDIR)/build/venv
+PYTHON    := $(VENV)/bin/python3
+INSTALLED := $(VENV)/installed.txt
+PACKAGES  := pytest numpy matplotlib pillow
+FRAME     := build/frame
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CROSSINGS := $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' crossings/lomar_vga.toml)
 BENCHES   := frame offset loops noise supply startup linearity
@@ -13,16 +16,29 @@ LONG      := longruns/lomar_vga.toml
 VERSION    = { git log -1 --format='%h of %cd' --date='format:%Y-%m-%d %H:%M'; \
 	       git diff --quiet HEAD -- netlist layout bench rtl flow python signoff || echo 'with uncommitted changes'; } | paste -sd' '
 
+# Every recipe finds the environment's python3 first, and so do the bench
+# lines of the sign-off configurations that call a bare python3.
+export PATH := $(VENV)/bin:$(PATH)
+
 .PHONY: all setup rtl netlist layout layout-plot frame crossings droop teststep datasheet test signoff pytest clean
 
 all: rtl netlist layout
 
 # ------------------------------------------------------------------------------
-# Python packages the measurement, plots and tests import
+# Python environment for the generator, measurements, plots and tests
 # ------------------------------------------------------------------------------
 
-setup:
-	$(PYTHON) -m pip install --no-cache-dir -q pytest matplotlib numpy pillow
+setup: $(INSTALLED)
+
+# The environment is made from the first python3 on the caller's PATH. It is
+# removed first, so that python3 below cannot resolve to a broken copy of it.
+# A distribution's own python3 refuses pip, an environment made from it does not.
+$(INSTALLED):
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -q $(PACKAGES)
+	$(PYTHON) -m pip freeze --disable-pip-version-check > $@.part
+	mv $@.part $@
 
 # ------------------------------------------------------------------------------
 # Build from source
@@ -36,7 +52,7 @@ build/rtl/lomar_seq_cosim.vvp: rtl/lomar_seq.sv rtl/lomar_seq_cosim.sv
 
 netlist: netlist/vga_stage.sp
 
-netlist/vga_stage.sp: netlist/vga_stage.py
+netlist/vga_stage.sp: netlist/vga_stage.py | $(INSTALLED)
 	$(PYTHON) $<
 
 layout: build/layout/vga_slice.gds
@@ -54,10 +70,16 @@ layout-plot: layout
 # ------------------------------------------------------------------------------
 # Main job: the frame bench at typical, and its plot
 # ------------------------------------------------------------------------------
+# The plot stays in build/frame. doc/frame.png is written by make datasheet
+# alone, from the sign-off run that the datasheet's tables come from.
 
 frame: setup all
-	signoff sim $(CONFIG) frame --corner typical --out $(FRAME)
-	PYTHONPATH=python $(PYTHON) -m lomar.plot_frame $(FRAME)/spec/frame/typical/frame.txt doc/frame.png
+	rm -rf $(FRAME)
+	mkdir -p $(FRAME)
+	$(VERSION) > $(FRAME)/version.txt
+	signoff sim $(CONFIG) frame --corner typical --out $(FRAME)/run
+	PYTHONPATH=python $(PYTHON) -m lomar.plot_frame $(FRAME)/run/spec/frame/typical/frame.txt $(FRAME)/frame.png \
+	  --caption "make frame at typical, made on $$(cat $(FRAME)/version.txt)"
 
 # ------------------------------------------------------------------------------
 # Crossing corners, outside CI: each bench once at each crossing
@@ -66,7 +88,7 @@ frame: setup all
 crossings: $(addprefix crossing-,$(CROSSINGS))
 	PYTHONPATH=python $(PYTHON) -m lomar.crossings build/crossings doc/crossings.rst
 
-build/crossings/version.txt: all
+build/crossings/version.txt: all | $(INSTALLED)
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	{ git log -1 --format='%h of %cd' --date='format:%Y-%m-%d %H:%M'; \
@@ -82,7 +104,7 @@ crossing-%: build/crossings/version.txt
 # Records too long for CI, each beside the model at the same corner
 # ------------------------------------------------------------------------------
 
-droop: all
+droop: all $(INSTALLED)
 	rm -rf build/droop
 	mkdir -p build/droop
 	$(VERSION) > build/droop/version.txt
@@ -95,7 +117,7 @@ droop: all
 # Datasheet from the last sign-off runs (make signoff first)
 # ------------------------------------------------------------------------------
 
-datasheet:
+datasheet: $(INSTALLED)
 	PYTHONPATH=python $(PYTHON) -m lomar.datasheet --runs build/signoff --doc doc --readme README.md
 
 # ------------------------------------------------------------------------------
@@ -104,10 +126,10 @@ datasheet:
 
 test: setup all pytest signoff
 
-pytest:
+pytest: $(INSTALLED)
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all $(INSTALLED)
 	@echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep .
 	mkdir -p build/signoff
 	$(VERSION) > build/signoff/version.txt

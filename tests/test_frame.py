@@ -71,7 +71,7 @@ def test_exponential_frames_give_known_settle_and_gain(tmp_path, capsys):
     path = synth.write(tmp_path / "frame.txt", synth.bench(frames, seed=3))
     code, figures, err = run(path, capsys)
 
-    assert code == 0 and err == ""
+    assert code == 0 and err == f"lomar.frame: interpreter {sys.executable}\n"
     assert figures["frames_ok"] == 4
     for frame in frames:
         assert figures[f"settle_us_{frame.setting}"] == pytest.approx(synth.settle_us(frame), abs=SETTLE_US)
@@ -248,6 +248,7 @@ def test_command_prints_name_number_lines(tmp_path):
                             env=environment, capture_output=True, text=True, check=False)
 
     assert result.returncode == 0, result.stderr
+    assert result.stderr.splitlines() == [f"lomar.frame: interpreter {sys.executable}"]
     lines = result.stdout.splitlines()
     assert lines[0] == "frames_ok = 4"
     assert all(re.fullmatch(r"[A-Za-z0-9_]+ = -?\d+(\.\d+)?", line) for line in lines)

@@ -322,6 +322,7 @@ def main(argv=None):
     parser.add_argument("--limits", type=Path, default=LIMITS_FILE,
                         help="limits file with the frame.gain_db_* rows")
     args = parser.parse_args(argv)
+    print(f"lomar.frame: interpreter {sys.executable}", file=sys.stderr)
 
     try:
         frames = measure(read_table(args.table), load_limits(args.limits))

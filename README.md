@@ -129,22 +129,40 @@ it draws is listed below.
 
 Two commands do all the set-up on a fresh machine of this project's kind, from
 the project's root. The first runs the main job, the frame bench at typical, and
-writes `doc/frame.png`. The second builds everything from source (the
-sequencer's co-simulation model, the stage netlist and the slice layout), runs
-pytest and then `signoff run` on each configuration in `signoff/`, which also
-takes the sequencer through the OpenROAD flow.
+plots the settling of its four frames in `build/frame/frame.png`. The second
+builds everything from source (the sequencer's co-simulation model, the stage
+netlist and the slice layout), runs pytest and then `signoff run` on each
+configuration in `signoff/`, which also takes the sequencer through the
+OpenROAD flow.
 
 ```
 make frame
 make test
 ```
 
+Both begin with `make setup`, which makes a virtual environment in
+`build/venv` from the first python3 on PATH and installs pytest, numpy,
+matplotlib and Pillow into it. The versions installed are listed in
+`build/venv/installed.txt`, and the environment stays until `make clean`. Every
+Python step of the Makefile depends on it, the stage netlist's generator
+included, and the Makefile puts `build/venv/bin` first on PATH for everything
+that it starts. The bench lines of the sign-off configurations that call
+python3 (the frame bench's post line and the model bench) therefore run in the
+environment as well, and the frame bench's post log
+(`spec/frame/CORNER/post.log`) names the interpreter that ran it.
+
+`doc/frame.png` is written by `make datasheet` alone, from the frame bench at
+typical in the sign-off run whose figures the tables give, and the datasheet
+refuses a frame record whose gains differ from that run's values.csv. The plot
+of `make frame` stays under `build/`, so a working run never replaces the
+datasheet's figure.
+
 CI runs `bash .ci/run`, which installs what it uses and then calls `make test`.
 The other make targets are listed below. None of them runs in CI.
 
 | target | does |
 |---|---|
-| make datasheet | writes doc/characteristics.rst, doc/model_agreement.rst, the gain, noise and linearity plots and the README's results table from the last sign-off runs (run `make signoff` first) |
+| make datasheet | writes doc/characteristics.rst, doc/model_agreement.rst, the gain, noise, linearity and frame plots and the README's results table from the last sign-off runs (run `make signoff` first) |
 | make droop | runs the amplifier at fast_hot through bypass frames 1 ms and 10 ms after auto-zero, and the model at the same corner, and writes doc/droop.rst |
 | make crossings | runs every bench of the amplifier once at seven crossing corners and writes doc/crossings.rst |
 | make layout-plot | draws doc/vga_slice.png with the Python that carries the klayout module (`$PYTHON_EXE`) |
@@ -153,7 +171,7 @@ The tester routine reads step records, one CSV file a device, whose format is
 given in the datasheet, section 6.
 
 ```
-PYTHONPATH=python python3 -m lomar.tester records/*.csv
+PYTHONPATH=python build/venv/bin/python3 -m lomar.tester records/*.csv
 ```
 
 ## 5 Sign-off
@@ -162,9 +180,13 @@ The project needs the sign-off command `signoff`, which is installed on the
 machine, together with ngspice 45 with XSPICE (d_cosim with Icarus, `ivlng`),
 Icarus Verilog 13, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts
 under `$FLOW_HOME`, Yosys with read_slang, and the SKY130 kit under
-`$PDK_ROOT`. Python 3.11 with numpy, matplotlib (and its Pillow) and pytest
-runs the model, the measurements, the plots, the tester routine and the tests
-(`make setup` installs the packages). The last line of `signoff run` is the
+`$PDK_ROOT`. Python 3.11 or later with its venv module and ensurepip (on
+Debian the package python3-venv) runs the model, the measurements, the plots,
+the tester routine and the tests. `make setup` installs numpy, matplotlib,
+Pillow and pytest from PyPI into `build/venv`, so it needs the package index
+once, and the machine's own python3 may be one that is externally managed. The
+sign-off command and the OpenROAD flow run on interpreters of their own, which
+the environment does not change. The last line of `signoff run` is the
 verdict, and only SIGNOFF PASS is signed off. While any item stands in
 `signoff/pending` the verdict is at best SIGNOFF OPEN, and that list gives every
 unmet figure and every part of the specification not built yet.
