@@ -357,6 +357,20 @@ schematic), because the diodes' gm fell while the copies' gate capacitance on
 vcmfb doubled. The offset moved from 0.077 to 0.075 mV of sigma. Both stay at
 L = 1.
 
+1.15 C_az against the eight-finger stage input
+----------------------------------------------
+
+C_az was first rebuilt of twenty units a side of C_T's 6.9 um square, so that
+C_T/C_az no longer moves with the capacitor corner. With eight pair fingers
+the stage input with its Miller part at the 24 dB code is 0.270 pF, against
+0.203 pF with six, and C_az with its extracted wiring (2.092 pF) was only 7.75
+times that input, short of the 8 that the plan asks for. The dividers at
+24 dB were 0.833 and 0.868 (model bench, typical, leaves extracted, on
+ad894de). Twenty units had been sized against the six-finger input. C_az is
+now twenty-four units a side in eight rows of six, 2.511 pF with its wiring
+and 9.30 times the input, and every code reads about 0.4 dB higher, which the
+centring takes back (model bench, typical, leaves extracted, on 37d50d4).
+
 2 Bench failures met
 ====================
 
