@@ -7,7 +7,7 @@ PYTHON    ?= python3
 FRAME     := build/signoff/frame_typical
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CROSSINGS := $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' crossings/lomar_vga.toml)
-BENCHES   := frame offset loops noise supply startup linearity
+BENCHES   := frame offset loops noise supply startup linearity bias
 
 LONG      := longruns/lomar_vga.toml
 VERSION    = { git log -1 --format='%h of %cd' --date='format:%Y-%m-%d %H:%M'; \
