@@ -7,7 +7,7 @@
 * 61 mV at K = 4, and halves the M1 and M2 terms of the gain's spread under
 * mismatch.
 * Of the 60 R_B units, 45 sit between the gates of M1 and M2 and 15 under the
-* sources of M2. M2's sources then stay within 30 mV of vssa, so M2 and XM4
+* sources of M2. M2's sources then stay within 36 mV of vssa, so M2 and XM4
 * fit under vbp, which is 0.15 V at ss, 1.62 V, -20 C with R low. With all of
 * R_B under M2 at K = 16, XM4 lost its headroom at slow_cold. The 15 units
 * under M2 hold the core's loop gain near -0.5 (-1.6 with all of R_B between
