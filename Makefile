@@ -10,7 +10,7 @@ PACKAGES  := pytest numpy matplotlib pillow
 FRAME     := build/frame
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CROSSINGS := $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' crossings/lomar_vga.toml)
-BENCHES   := frame offset loops noise supply startup linearity
+BENCHES   := frame offset loops noise supply startup linearity bias
 
 LONG      := longruns/lomar_vga.toml
 VERSION    = { git log -1 --format='%h of %cd' --date='format:%Y-%m-%d %H:%M'; \
