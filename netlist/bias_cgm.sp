@@ -6,12 +6,14 @@
 * M2 is sixteen M1 units (K = 16). That raises I*R_B to about 120 mV, against
 * 61 mV at K = 4, and halves the M1 and M2 terms of the gain's spread under
 * mismatch.
-* Of the 60 R_B units, 45 sit between the gates of M1 and M2 and 15 under the
-* sources of M2. M2's sources then stay within 36 mV of vssa, so M2 and XM4
-* fit under vbp, which is 0.15 V at ss, 1.62 V, -20 C with R low. With all of
-* R_B under M2 at K = 16, XM4 lost its headroom at slow_cold. The 15 units
-* under M2 hold the core's loop gain near -0.5 (-1.6 with all of R_B between
-* the gates), and their nodes keep the names that the start-up bench sets.
+* Of the 63.25 R_B units, 48.25 sit between the gates of M1 and M2 and 15 under
+* the sources of M2. The quarter unit XRTA to XRTD, four in parallel, centres
+* every code within 0.1 dB of nominal at typical with the slice extracted.
+* M2's sources stay within 36 mV of vssa, so M2 and XM4 fit under vbp, which is
+* 0.15 V at ss, 1.62 V, -20 C with R low. With all of R_B under M2 at K = 16,
+* XM4 lost its headroom at slow_cold. The 15 units under M2 hold the core's
+* loop gain near -0.5 (-1.6 with all of R_B between the gates), and their
+* nodes keep the names that the start-up bench sets.
 * M1 and M2 stay regular devices although the pair is LVT. The kit's LVT
 * threshold mismatch is 5.46 mV um against 3.36 mV um, and LVT devices would
 * need the cascode gates raised by about 0.1 V, for which XM4 has no room under
@@ -67,69 +69,76 @@ XM2P  m2_drain   m2_gate    src2       vssa  sky130_fd_pr__nfet_01v8     w=7    
 XM3   m2_gate    core_gate  m1_drain   vssa  sky130_fd_pr__nfet_01v8_lvt w=28   l=0.5  ad=8.12   as=8.12   pd=56.58 ps=56.58 $ wide LVT, leaves M1 0.14 to 0.17 V
 XM4   m4_drain   core_gate  m2_drain   vssa  sky130_fd_pr__nfet_01v8_lvt w=28   l=0.5  ad=8.12   as=8.12   pd=56.58 ps=56.58 $ matched to XM3, same current
 
-* R_B between the gates, 45 units
-XRG1  core_gate  rg1        vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG2  rg1        rg2        vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG3  rg2        rg3        vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG4  rg3        rg4        vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG5  rg4        rg5        vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG6  rg5        rg6        vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG7  rg6        rg7        vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG8  rg7        rg8        vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG9  rg8        rg9        vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG10 rg9        rg10       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG11 rg10       rg11       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG12 rg11       rg12       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG13 rg12       rg13       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG14 rg13       rg14       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG15 rg14       rg15       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG16 rg15       rg16       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG17 rg16       rg17       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG18 rg17       rg18       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG19 rg18       rg19       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG20 rg19       rg20       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG21 rg20       rg21       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG22 rg21       rg22       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG23 rg22       rg23       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG24 rg23       rg24       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG25 rg24       rg25       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG26 rg25       rg26       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG27 rg26       rg27       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG28 rg27       rg28       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG29 rg28       rg29       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG30 rg29       rg30       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG31 rg30       rg31       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG32 rg31       rg32       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG33 rg32       rg33       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG34 rg33       rg34       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG35 rg34       rg35       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG36 rg35       rg36       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG37 rg36       rg37       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG38 rg37       rg38       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG39 rg38       rg39       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG40 rg39       rg40       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG41 rg40       rg41       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG42 rg41       rg42       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG43 rg42       rg43       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG44 rg43       rg44       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRG45 rg44       m2_gate    vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
+* R_B between the gates, 48.25 units
+XRG1  core_gate  rg1        vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG2  rg1        rg2        vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG3  rg2        rg3        vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG4  rg3        rg4        vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG5  rg4        rg5        vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG6  rg5        rg6        vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG7  rg6        rg7        vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG8  rg7        rg8        vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG9  rg8        rg9        vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG10 rg9        rg10       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG11 rg10       rg11       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG12 rg11       rg12       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG13 rg12       rg13       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG14 rg13       rg14       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG15 rg14       rg15       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG16 rg15       rg16       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG17 rg16       rg17       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG18 rg17       rg18       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG19 rg18       rg19       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG20 rg19       rg20       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG21 rg20       rg21       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG22 rg21       rg22       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG23 rg22       rg23       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG24 rg23       rg24       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG25 rg24       rg25       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG26 rg25       rg26       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG27 rg26       rg27       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG28 rg27       rg28       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG29 rg28       rg29       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG30 rg29       rg30       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG31 rg30       rg31       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG32 rg31       rg32       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG33 rg32       rg33       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG34 rg33       rg34       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG35 rg34       rg35       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG36 rg35       rg36       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG37 rg36       rg37       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG38 rg37       rg38       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG39 rg38       rg39       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG40 rg39       rg40       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG41 rg40       rg41       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG42 rg41       rg42       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG43 rg42       rg43       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG44 rg43       rg44       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG45 rg44       rg45       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG46 rg45       rg46       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG47 rg46       rg47       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRG48 rg47       rg48       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRTA  rg48       m2_gate    vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ quarter unit, four in parallel, centres the gain
+XRTB  rg48       m2_gate    vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ quarter unit, four in parallel, centres the gain
+XRTC  rg48       m2_gate    vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ quarter unit, four in parallel, centres the gain
+XRTD  rg48       m2_gate    vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ quarter unit, four in parallel, centres the gain
 
 * R_B under M2, 15 units
-XRB1  src2       rb1        vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRB2  rb1        rb2        vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRB3  rb2        rb3        vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRB4  rb3        rb4        vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRB5  rb4        rb5        vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRB6  rb5        rb6        vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRB7  rb6        rb7        vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRB8  rb7        rb8        vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRB9  rb8        rb9        vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRB10 rb9        rb10       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRB11 rb10       rb11       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRB12 rb11       rb12       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRB13 rb12       rb13       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRB14 rb13       rb14       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
-XRB15 rb14       vssa       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 60 in all set 5 uA
+XRB1  src2       rb1        vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRB2  rb1        rb2        vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRB3  rb2        rb3        vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRB4  rb3        rb4        vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRB5  rb4        rb5        vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRB6  rb5        rb6        vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRB7  rb6        rb7        vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRB8  rb7        rb8        vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRB9  rb8        rb9        vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRB10 rb9        rb10       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRB11 rb10       rb11       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRB12 rb11       rb12       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRB13 rb12       rb13       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRB14 rb13       rb14       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
+XRB15 rb14       vssa       vssa             sky130_fd_pr__res_high_po w=2.85 l=2.3 $ R_U, 63.25 in all set 5 uA
 
 * core cut-off
 XS1   mirror_out enable     core_gate  vssa  sky130_fd_pr__nfet_01v8     w=4    l=0.5  ad=1.16   as=1.16   pd=8.58  ps=8.58  $ 20 mV at ss, long against leakage
