@@ -126,9 +126,9 @@ def test_inverted_output_has_no_gain_and_fails():
 # tm_step records
 # ------------------------------------------------------------------------------
 
-# gain_db_24 of signoff run signoff/lomar_vga.toml on commit 8786dfb, slice
+# gain_db_24 of signoff run signoff/lomar_vga.toml on commit 7ad6517, slice
 # leaves extracted
-FRAME_GAIN_DB = {"typical": 23.9797, "slow_cold": 23.9650, "fast_hot": 23.9024}
+FRAME_GAIN_DB = {"typical": 23.9546, "slow_cold": 24.0237, "fast_hot": 23.8120}
 STEP_TOLERANCE_DB = 0.1
 
 
@@ -186,19 +186,7 @@ def test_tm_step_reads_the_supply_line_above_it(tmp_path, first, second):
     assert device.records[2].step == 10
 
 
-def step_case(corner):
-    reason = {
-        "slow_cold": "C_T/C_az is 2% above typical at the kit's high capacitors, so the "
-                     "typical step reads 24.127 dB against the frame's 23.965 dB (+0.162 dB)",
-        "fast_hot":  "C_T/C_az is 2% below typical at the kit's low capacitors, so the "
-                     "typical step reads 23.711 dB against the frame's 23.902 dB (-0.191 dB)",
-    }
-    if corner in reason:
-        return pytest.param(corner, marks=pytest.mark.xfail(reason=reason[corner], strict=True))
-    return corner
-
-
-@pytest.mark.parametrize("corner", [step_case(corner) for corner in records.TESTSTEP])
+@pytest.mark.parametrize("corner", list(records.TESTSTEP))
 def test_teststep_bench_gives_the_frame_gain(corner):
     path = CASES / f"teststep_{corner}.csv"
     device = tester.read_device(path)

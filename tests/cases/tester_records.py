@@ -72,12 +72,12 @@ INVERTED = device("LV0121", *BASE)
 
 # Auto-zero frame of the teststep bench at 24 dB: vdda in V, the output before
 # the step (outp_base less outn_base) and test_step_mv, both in mV. From
-# signoff sim signoff/lomar_vga.toml teststep --corner CORNER -j 3 on commit
-# 8786dfb, slice leaves extracted.
+# signoff run signoff/lomar_vga.toml on commit 7ad6517, slice leaves extracted,
+# bias_cgm and step_div schematic.
 TESTSTEP = {
-    "typical":   (1.80, -0.0050, 176.9412),
-    "slow_cold": (1.62, -0.0026, 162.1186),
-    "fast_hot":  (1.98, -0.0130, 188.8840),
+    "typical":   (1.80, 0.0160, 149.3970),
+    "slow_cold": (1.62, 0.0128, 136.4131),
+    "fast_hot":  (1.98, 0.0170, 160.3760),
 }
 
 
@@ -132,8 +132,8 @@ def injected():
 
 def teststep(corner):
     vdda, before, step = TESTSTEP[corner]
-    note = (f"# teststep bench at {corner}, commit 8786dfb, slice leaves extracted: "
-            f"signoff sim signoff/lomar_vga.toml teststep --corner {corner} -j 2")
+    note = (f"# teststep bench at {corner}, commit 7ad6517, slice leaves extracted: "
+            f"signoff run signoff/lomar_vga.toml")
     row = f"{{n}},11,tm_step,{before:.4f},{before + step:.4f}"
     return text(f"teststep_{corner}", [row], notes=[note], above=[supply(vdda)])
 
