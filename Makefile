@@ -130,7 +130,7 @@ pytest: $(INSTALLED)
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
 
 signoff: all $(INSTALLED)
-	@echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep .
+	@echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep . || echo "none"
 	mkdir -p build/signoff
 	$(VERSION) > build/signoff/version.txt
 	for config in signoff/*.toml; do \

@@ -426,3 +426,158 @@ not built yet, and will be answered with it.
        over 100 samples at fast_hot). The stretch row reads 0.293, 0.286 and
        0.304 mV on CI's seeds, so it stays in signoff/pending. Every gain row
        holds, each code within 0.1 dB of nominal at typical.
+
+6 Review of the offset landing
+==============================
+
+The offset landing was reviewed against its own runs, and the fixes were then
+read once more before they were built (section 7). The figures below come from
+``signoff run signoff/lomar_vga.toml`` on 7ad6517 with the slice's leaves
+extracted and bias_cgm and step_div schematic, at typical unless stated, or
+from the run that the run column names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 6 25 20 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - run
+     - result
+   * - R-12
+     - The offset stretch row missed by 0.004 mV at fast_hot, while eight
+       pair fingers a side had met it and were set aside for a centring that
+       is not a limit.
+     - medium
+     - Eight pair fingers a side in three rows with two dummies. C_az of
+       twenty-four 6.9 um units a side keeps 8.1 to 10.5 times the stage
+       input at the 24 dB code (failure notes, section 1.15). The codes are
+       centred by a quarter unit of R_B in the bias cell, so no tap of the
+       drawn strings moved (Q-5).
+     - offset with 30 seeds at the three corners; offset with 100 samples at
+       fast_hot; frame and loops at the three corners.
+     - Met. 0.222, 0.215 and 0.232 mV at typical, slow_cold and fast_hot
+       against 0.3 mV. OFFSET100. Codes at typical 6.065, 11.970, 17.932
+       and 23.955 dB. CMFB margin at least 66.2 degrees, auto-zero margin at
+       least 95.4 degrees.
+   * - R-13
+     - C_T and C_az were capacitors of different shapes, so the tester's
+       tm_step gain read 0.162 dB high at slow_cold and 0.191 dB low at
+       fast_hot.
+     - medium
+     - C_az built of C_T's 6.9 um unit, no series nodes (Q-3). The tester's
+       constants are the netlists' unit counts, which a test reads, and the
+       extracted gate-to-input wiring of the drawn array (125.50 fF).
+     - tester cases from the teststep bench at the three corners.
+     - Met. -0.001, +0.056 and -0.070 dB at typical, slow_cold and fast_hot
+       against 0.1 dB. The two listed misses pass and left signoff/pending.
+   * - R-14
+     - The bias cell set most of the gain's spread, over the crossings (1.04
+       dB at the 6 dB setting) and under mismatch (0.15 to 0.24 dB sigma).
+     - medium
+     - M1 at a pair finger's size and current, K = 16, the vbn copy in three
+       units, R_B mostly between the gates (Q-1, Q-2, failure notes, sections
+       1.16 to 1.18). The bias bench prints the core's headroom, gm R_B and
+       the start-up margin.
+     - gain_mismatch at the three corners; shifts by group at typical
+       (schematic); ``make crossings``.
+     - Mismatch met. Sigma of the 24 dB gain 0.105, 0.130 and 0.085 dB at
+       typical, slow_cold and fast_hot, the bias groups 0.089 dB of it
+       against 0.175 dB before. Crossings not met against the 0.5 dB aim:
+       SPANS (failure notes, section 1.19).
+   * - R-15
+     - ``make setup`` failed on a system python3 that is externally managed.
+     - medium
+     - A virtual environment in build/venv, a file target that every Python
+       step depends on, its bin folder first on PATH (Q-4).
+     - ``make setup`` and ``make pytest`` in a clean clone with an empty HOME,
+       once with the system's python3 first and once with another first;
+       CI on a clean clone.
+     - Met. Both clean clones pass, and the frame bench's post log names the
+       environment's interpreter.
+   * - R-16
+     - doc/frame.png showed an earlier design, and on a linear scale settling
+       to 0.5% was a line's width.
+     - low
+     - ``make datasheet`` writes it from the sign-off run's frame records,
+       settling error on a log scale against the 0.5% band and the 3 us
+       mark, the version in its caption, and refuses a record whose gains
+       differ from values.csv.
+     - ``make datasheet``; tests of the plot's gains against values.csv.
+     - Met. The plot names 7ad6517 and its gains are those of the table.
+   * - R-17
+     - The datasheet gave the active current as 220 uA at every corner,
+       while it reached 300.4 uA at fast_hot.
+     - medium
+     - Every figure's minimum, typical and maximum over the three corners,
+       with the corners where the limit applies. The project row
+       idd_pd_corners runs the supply bench at slow_cold too.
+     - ``make datasheet`` from the sign-off runs.
+     - Met. Active current 161.8, 209.4 and 280.2 uA at slow_cold, typical
+       and fast_hot.
+
+7 Review of the planned fixes
+=============================
+
+The fixes of section 6 were read once more before they were built. Each
+finding below amends one of them. The runs are those of section 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 6 25 20 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - run
+     - result
+   * - Q-1
+     - LVT M1 and M2 under the LVT cascodes would leave M2 about one U_T of
+       V_DS and cut gm R_B by about 30%.
+     - high
+     - M1 and M2 stay regular devices. The kit's LVT threshold mismatch is
+       5.46 against 3.36 mV um, and LVT devices would need the cascode gates
+       about 0.1 V higher, which vbp has no room for.
+     - bias bench at the three corners and the seven crossings.
+     - Met. V_DS of M1 138 to 173 mV and of M2 92 to 139 mV, V_DS - V_dsat
+       of M1 63 to 70 mV and of M2 52 to 82 mV, start-up margin 530 to
+       1299 mV (schematic, on 02c4971).
+   * - Q-2
+     - Bias area in units of today's current would cost about 20 uA that the
+       36 dB mode needs back.
+     - medium
+     - K = 16 for M2's area, one M1 at 5 uA, and the vbn copy's units
+       tripled. The core draws 10 uA, the cell 24.8 uA against 24.9 uA.
+     - gain_mismatch and shifts by group; supply at the three corners.
+     - Met. The bias groups give 0.089 dB of the 24 dB gain's sigma, and the
+       active current fell from 220 to 209.4 uA at typical.
+   * - Q-3
+     - C_T as C_az units in series would keep a corner term and leave nodes
+       with no DC path.
+     - medium
+     - C_az of C_T-sized units in parallel, twenty-four a side, no series
+       node. The gate-to-input wiring is about 5% of C_az.
+     - tester cases at the three corners; LVS of the slice.
+     - Met (R-13). The slice passes LVS with 48 C_az units.
+   * - Q-4
+     - A virtual environment reached only through $(PYTHON) would leave the
+       sign-off's bench lines on another python3.
+     - medium
+     - PATH in the Makefile starts with build/venv/bin for every recipe.
+     - frame post log; clean-clone runs of R-15.
+     - Met. The post log names build/venv/bin/python3.
+   * - Q-5
+     - The stage generator typed a quarter-unit stop as a half unit,
+       silently.
+     - medium
+     - Fractions of a unit are built as binary parts down to an eighth, each
+       part 1/n as n units in parallel, and every stop is checked against the
+       units built.
+     - tests/test_stage_generator.py, a quarter and an eighth stop included;
+       frame at typical.
+     - Met. The tests pass. The centring after the bias and capacitor changes
+       needed no tap to move, so the drawn taps stay at 13, 18.5, 26.5 and
+       38.5 units.

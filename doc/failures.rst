@@ -371,6 +371,58 @@ now twenty-four units a side in eight rows of six, 2.511 pF with its wiring
 and 9.30 times the input, and every code reads about 0.4 dB higher, which the
 centring takes back (model bench, typical, leaves extracted, on 37d50d4).
 
+1.16 Beta multiplier at K = 16 with R_B under M2
+-------------------------------------------------
+
+To bring M1 to a pair finger's size and current (one 7/1 device at 5 uA) and
+halve its share of the gain's spread, M2 was first made sixteen units with all
+of R_B (52 units) under its sources. At slow_cold XM4 then had -29 mV of
+headroom and M2 95 mV of V_DS (bias bench, schematic), and the bias groups
+added to 0.105 dB of the 24 dB gain's sigma. The drop across R_B, 0.09 to
+0.12 V, stacks with M2 and XM4 under vbp, which is only 0.20 V at slow_cold.
+Most of R_B now sits between the gates of M1 and M2, where M1's current passes
+through it on its way from the mirror, so V_GS1 - V_GS2 is still I R_B while
+M2's sources stay within 36 mV of vssa.
+
+1.17 vbn copy switch at three times the current
+-----------------------------------------------
+
+The vbn copy was raised to three units at 15 uA for the diode's area, with its
+cut-off switch XS3 left at 4/0.5. At ss, 1.62 V, -20 C with R low the tail unit
+then carried 4.25 uA against 5.37 uA in M1 (bias bench) and the 6 dB setting
+read 4.64 dB (frame bench, crossing, schematic). XS3's source sits at vbn,
+about 0.8 V there, which leaves it near its threshold, and its drop pushed XP3
+out of saturation. XS3 is now 12/0.5 and drops 36 mV at that crossing, where
+the 6 dB setting reads 6.21 dB.
+
+1.18 All of R_B between the gates
+---------------------------------
+
+With all 63 units of R_B between the gates the start-up bench stopped with an
+.ic syntax error, because its initial states name src2 and rb1 to rb14. A
+scratch copy of the bench that named the new nodes started in 113 ns. Fifteen
+units went back under M2 under those names, which also holds the core's loop
+gain near -0.5 against -1.6.
+
+1.19 Gain spread over the crossings from the bias
+--------------------------------------------------
+
+With M1 at a pair finger's inversion level and K = 16 the gain's spread under
+mismatch fell as planned, but the spans over the seven crossings did not:
+6.084 to 7.123 dB at the 6 dB setting and 23.931 to 24.961 dB at the 24 dB
+setting, 1.04 and 1.03 dB, against 1.03 and 1.02 dB before (frame bench at
+each crossing, ``--schematic``, before the centring). Over the crossings the
+6 dB gain rises with the bias bench's pair_gm_rb in the same order, about
+0.11 dB per percent. The bias bench puts the cause in three terms. gm R_B of M1
+falls 3.8% from R high to R low, because in moderate inversion it depends on
+the inversion level, which R sets through the current. The ratio of the LVT
+pair's gm to the regular M1's moves about 2% from ss cold to ff hot, and about
+2% more with the supply through the pair's body bias at vocm = 0.6 vdda.
+Matching the inversion levels removed none of these. An M1 denser than the
+pair, LVT M1 and M2 under their own cascode bias, or a pair whose source sits
+at a fixed level would each address one term; none was tried, so the aim of
+0.5 dB of span stays open.
+
 2 Bench failures met
 ====================
 
