@@ -1,12 +1,16 @@
 .. Written by python/lomar/datasheet.py from the sign-off runs; do not edit.
 
 The figures come from the sign-off runs of the configurations lomar_vga and
-vga_slice, made on 38a586b of 2026-12-25 15:13.
+vga_slice, made on 7ad6517 of 2026-12-25 19:24.
 
 Every row of the specification is listed below, the project's own rows after
-those of the limits files. Min and max are taken over the three corners
-(typical, slow_cold and fast_hot), and for a 3-sigma row over the lower and
-upper bounds of its samples at each corner.
+those of the limits files. Min, typical and max are taken over the three
+corners (typical, slow_cold and fast_hot), whether or not the row's limit
+applies at all of them, and for a 3-sigma row over the lower and upper bounds
+of its samples at each corner. A limit that applies at fewer corners names
+them, and the status judges those corners alone. A figure at a corner where its
+row is not judged is read from the log of the bench's run there, and a corner
+at which the bench did not run is named in the status.
 
 .. list-table::
    :header-rows: 1
@@ -19,11 +23,11 @@ upper bounds of its samples at each corner.
      - Unit
      - Source
      - Status
-   * - LED frames, one at each gain setting, settled and within gain tolerance, at typical
+   * - LED frames, one at each gain setting, settled and within gain tolerance
      - 4
      - 4
      - 4
-     - at least 4
+     - at least 4 at typical
      - frames
      - schematic
      - met
@@ -37,22 +41,22 @@ upper bounds of its samples at each corner.
      - met
    * - Power-down release to output within 0.5% of final, whole circuit
      - 1.32
-     - 1.36
+     - 1.37
      - 1.41
      - at most 3
      - us
      - schematic
      - met
    * - Gain at the 6 dB setting
-     - 5.97
+     - 6.03
      - 6.06
-     - 6.08
+     - 6.06
      - 4.5 to 7.5
      - dB
      - schematic
      - met
    * - Gain at the 12 dB setting
-     - 11.89
+     - 11.91
      - 11.97
      - 11.98
      - 10.5 to 13.5
@@ -60,121 +64,121 @@ upper bounds of its samples at each corner.
      - schematic
      - met
    * - Gain at the 18 dB setting
-     - 17.90
-     - 17.94
-     - 17.94
+     - 17.83
+     - 17.93
+     - 17.97
      - 16.5 to 19.5
      - dB
      - schematic
      - met
    * - Gain at the 24 dB setting
-     - 23.90
-     - 23.98
-     - 23.98
+     - 23.81
+     - 23.95
+     - 24.02
      - 22.5 to 25.5
      - dB
      - schematic
      - met
    * - Gain step from the 6 dB to the 12 dB setting
-     - 5.89
+     - 5.88
      - 5.91
-     - 5.93
+     - 5.92
      - 5.6 to 6.4
      - dB
      - schematic
      - met
    * - Gain step from the 12 dB to the 18 dB setting
-     - 5.93
-     - 5.97
+     - 5.92
+     - 5.96
      - 6.00
      - 5.6 to 6.4
      - dB
      - schematic
      - met
    * - Gain step from the 18 dB to the 24 dB setting
-     - 6.00
-     - 6.04
-     - 6.07
+     - 5.98
+     - 6.02
+     - 6.05
      - 5.6 to 6.4
      - dB
      - schematic
      - met
    * - Input-referred residual offset after auto-zero, untrimmed, 24 dB, mean plus three sigma
-     - -0.304
-     - -0.293 to 0.270
-     - 0.280
+     - -0.232
+     - -0.222 to 0.185
+     - 0.195
      - -1 to 1
      - mV
      - schematic
      - met
    * - Stretch: residual offset, mean plus three sigma
-     - -0.304
-     - -0.293 to 0.270
-     - 0.280
+     - -0.232
+     - -0.222 to 0.185
+     - 0.195
      - -0.3 to 0.3
      - mV
      - schematic
-     - stretch missed
+     - met
    * - Input noise at 100 kHz, 24 dB, amplifying phase, .noise without sampled kT/C
-     - 19.8
-     - 20.9
-     - 22.1
+     - 19.3
+     - 20.3
+     - 21.5
      - at most 40
      - nV/rtHz
      - schematic
      - met
    * - Common-mode feedback phase margin, worst stage, phase and gain setting
-     - 67.4
-     - 69.3
-     - 71.9
+     - 66.2
+     - 67.6
+     - 69.4
      - at least 55
      - deg
      - schematic
      - met
    * - Phase margin of each stage in its auto-zero feedback loop, worst case
-     - 92.8
-     - 94.3
-     - 95.6
+     - 95.4
+     - 96.2
+     - 97.2
      - at least 55
      - deg
      - schematic
      - met
    * - Power-down release to bias current within 1% of final, from every initial state
-     - 272
-     - 334
-     - 334
+     - 183
+     - 197
+     - 197
      - at most 1000
      - ns
      - schematic
      - met
-   * - Active supply current, amplifying phase, at typical
-     - 220
-     - 220
-     - 220
-     - at most 300
+   * - Active supply current, amplifying phase
+     - 162
+     - 209
+     - 280
+     - at most 300 at typical
      - uA
      - schematic
      - met
-   * - Power-down supply current, at fast\_hot
+   * - Power-down supply current
+     - 0.000609
+     - 0.00407
      - 0.372
-     - \-
-     - 0.372
-     - at most 1
+     - at most 1 at fast\_hot
      - uA
      - schematic
      - met
    * - Stretch: transfer nonlinearity over 600 mVpp differential output at 24 dB
-     - 0.123
-     - 0.155
-     - 0.219
+     - 0.139
+     - 0.174
+     - 0.235
      - at most 0.3
      - \%
      - schematic
      - met
    * - Model against transistors, gain at the 24 dB setting
-     - 0.000580
-     - 0.00188
-     - 0.00350
+     - 0.000669
+     - 0.000669
+     - 0.00240
      - at most 0.3
      - dB
      - model against schematic
@@ -236,25 +240,33 @@ upper bounds of its samples at each corner.
      - routed layout
      - met
    * - Either stage's output common mode from vocm, amplifying phase
-     - 0.101
-     - 0.101
-     - 5.89
+     - 0.673
+     - 0.673
+     - 6.17
      - at most 50
      - mV
      - schematic
      - met
    * - Gain at the 24 dB setting over the mismatch samples, mean minus and plus three sigma
-     - 23.27
-     - 23.42 to 24.56
-     - 24.69
+     - 23.57
+     - 23.66 to 24.29
+     - 24.44
      - 22.5 to 25.5
      - dB
      - schematic
      - met
+   * - Power-down supply current again at every corner
+     - 0.000609
+     - 0.00407
+     - 0.372
+     - at most 1
+     - uA
+     - schematic
+     - met
    * - Input noise again at 85 C, so high-resistance passives also run hot
-     - 22.1
-     - 23.2
-     - 24.3
+     - 21.5
+     - 22.6
+     - 23.5
      - at most 40
      - nV/rtHz
      - schematic
@@ -268,49 +280,49 @@ upper bounds of its samples at each corner.
      - schematic
      - met
    * - Test step of a bypass frame against that of the auto-zero frame before it
-     - 0.00359
-     - 0.00435
-     - 0.00478
+     - 0.000325
+     - 0.000756
+     - 0.000974
      - -0.1 to 0.1
      - dB
      - schematic
      - met
    * - Input-referred baseline of a bypass frame against its auto-zero frame, tm\_step raised between them
-     - -0.00582
-     - -0.00582
-     - -0.00525
+     - -0.00117
+     - -0.000940
+     - -0.000482
      - -0.1 to 0.1
      - mV
      - schematic
      - met
    * - Input-referred baseline of a bypass frame against its auto-zero frame, tm\_step dropped between them
-     - -0.00611
-     - -0.00582
-     - -0.00525
+     - -0.00129
+     - -0.000862
+     - -0.000562
      - -0.1 to 0.1
      - mV
      - schematic
      - met
    * - Input-referred baseline of a bypass frame against its auto-zero frame, gain code changed between them
-     - -0.00602
-     - -0.00589
-     - -0.00532
+     - -0.00128
+     - -0.00102
+     - -0.000562
      - -0.1 to 0.1
      - mV
      - schematic
      - met
    * - Every frame settled within 0.5% before valid rises, worst frame
-     - 0.218
-     - 0.264
-     - 0.305
+     - 0.212
+     - 0.259
+     - 0.301
      - at least 0
      - us
      - schematic
      - met
    * - Gate common mode before the LED pulse, worst stage and frame, from the tied value of the small-signal benches
-     - 0.651
-     - 0.651
-     - 1.62
+     - 0.632
+     - 0.632
+     - 1.07
      - at most 10
      - mV
      - schematic
@@ -324,9 +336,9 @@ upper bounds of its samples at each corner.
      - schematic
      - met
    * - Extracted stage one, worst gain error from its share (3, 6, 9, 12 dB) over the four settings, loaded by stage two's input
-     - 0.209
-     - 0.209
-     - 0.231
+     - 0.160
+     - 0.182
+     - 0.245
      - at most 1.5
      - dB
      - extracted

@@ -459,7 +459,9 @@ from the run that the run column names.
      - offset with 30 seeds at the three corners; offset with 100 samples at
        fast_hot; frame and loops at the three corners.
      - Met. 0.222, 0.215 and 0.232 mV at typical, slow_cold and fast_hot
-       against 0.3 mV. OFFSET100. Codes at typical 6.065, 11.970, 17.932
+       against 0.3 mV, 0.228 mV at ss, 1.62 V, -20 C, R low. Over 100 samples
+       at fast_hot sigma 0.078 mV, -0.241 to 0.228 mV at three sigma (on
+       6a19c2a). Codes at typical 6.065, 11.970, 17.932
        and 23.955 dB. CMFB margin at least 66.2 degrees, auto-zero margin at
        least 95.4 degrees.
    * - R-13
@@ -486,7 +488,9 @@ from the run that the run column names.
      - Mismatch met. Sigma of the 24 dB gain 0.105, 0.130 and 0.085 dB at
        typical, slow_cold and fast_hot, the bias groups 0.089 dB of it
        against 0.175 dB before. Crossings not met against the 0.5 dB aim:
-       SPANS (failure notes, section 1.19).
+       5.552 to 6.673 dB at the 6 dB setting and 23.427 to 24.548 dB at the
+       24 dB setting, 1.12 dB each (``make crossings`` on 6a19c2a, failure
+       notes, section 1.19), listed in signoff/pending.
    * - R-15
      - ``make setup`` failed on a system python3 that is externally managed.
      - medium
@@ -542,9 +546,11 @@ finding below amends one of them. The runs are those of section 6.
        5.46 against 3.36 mV um, and LVT devices would need the cascode gates
        about 0.1 V higher, which vbp has no room for.
      - bias bench at the three corners and the seven crossings.
-     - Met. V_DS of M1 138 to 173 mV and of M2 92 to 139 mV, V_DS - V_dsat
-       of M1 63 to 70 mV and of M2 52 to 82 mV, start-up margin 530 to
-       1299 mV (schematic, on 02c4971).
+     - Met. V_DS of M1 138 to 173 mV and of M2 97 to 140 mV, V_DS - V_dsat
+       of M1 64 to 71 mV and of M2 57 to 84 mV, start-up margin 515 to
+       1286 mV, gm R_B of M1 2.155 to 2.274 (bias bench, schematic, on
+       6a19c2a). XM4 runs 14 mV into triode at ss, 1.62 V, -20 C with R low,
+       which moves gm R_B by 0.5% against 1.98 V. Start-up 183 to 276 ns.
    * - Q-2
      - Bias area in units of today's current would cost about 20 uA that the
        36 dB mode needs back.

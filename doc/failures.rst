@@ -262,6 +262,22 @@ at fast_hot. The next step toward it is more pair area without more
 gate-to-drain capacitance, which means longer pair fingers with C_az grown in
 proportion, or a finer trim of the first tap.
 
+Attempt five taken again
+^^^^^^^^^^^^^^^^^^^^^^^^
+
+Attempt five was taken again with C_az of twenty-four of C_T's units a side
+(section 1.15) and the bias cell of sections 1.16 to 1.18. The larger C_az
+takes part of the Miller term back, so at typical the codes lay within
+0.151 dB of each other, and a quarter unit of R_B centred them without moving
+a tap: 6.065, 11.970, 17.932 and 23.955 dB (``signoff run`` on 7ad6517, leaves
+extracted). The offset stretch row reads 0.222, 0.215 and 0.232 mV at
+typical, slow_cold and fast_hot on CI's 30 seeds. With 100 samples at fast_hot
+(``signoff sim signoff/lomar_vga.toml offset --corner fast_hot --samples 100``
+on 6a19c2a) the mean is -0.007 mV and the sigma 0.078 mV, -0.241 to 0.228 mV
+at mean minus and plus three sigma, so stage two's own offset is about
+1.5 mV. At ss, 1.62 V, -20 C with R low the row reads 0.228 mV on the same 30
+seeds. The row is met, and it left signoff/pending.
+
 1.8 Gain moving with the supply
 -------------------------------
 
@@ -408,20 +424,27 @@ gain near -0.5 against -1.6.
 --------------------------------------------------
 
 With M1 at a pair finger's inversion level and K = 16 the gain's spread under
-mismatch fell as planned, but the spans over the seven crossings did not:
-6.084 to 7.123 dB at the 6 dB setting and 23.931 to 24.961 dB at the 24 dB
-setting, 1.04 and 1.03 dB, against 1.03 and 1.02 dB before (frame bench at
-each crossing, ``--schematic``, before the centring). Over the crossings the
-6 dB gain rises with the bias bench's pair_gm_rb in the same order, about
-0.11 dB per percent. The bias bench puts the cause in three terms. gm R_B of M1
-falls 3.8% from R high to R low, because in moderate inversion it depends on
-the inversion level, which R sets through the current. The ratio of the LVT
-pair's gm to the regular M1's moves about 2% from ss cold to ff hot, and about
-2% more with the supply through the pair's body bias at vocm = 0.6 vdda.
-Matching the inversion levels removed none of these. An M1 denser than the
-pair, LVT M1 and M2 under their own cascode bias, or a pair whose source sits
-at a fixed level would each address one term; none was tried, so the aim of
-0.5 dB of span stays open.
+mismatch fell as planned, but the spans over the seven crossings did not. On
+the schematic before the centring the 6 dB setting spanned 6.084 to 7.123 dB
+and the 24 dB setting 23.931 to 24.961 dB, 1.04 and 1.03 dB, against 1.03 and
+1.02 dB with the old bias cell (frame bench at each crossing,
+``--schematic``). On the final design, with the slice's leaves extracted,
+``make crossings`` on 6a19c2a gives 5.552 to 6.673 dB and 23.427 to 24.548 dB,
+1.12 dB each, against 1.04 and 1.03 dB on 52c3390. Every crossing keeps at
+least 0.83 dB to the gain rows.
+
+Over the crossings the 6 dB gain rises with the bias bench's pair_gm_rb in the
+same order, about 0.11 dB per percent, and pair_gm_rb spans 2.263 to 2.486
+(9.8%) while gm R_B of M1 spans 2.155 to 2.274 (5.5%). The bias bench puts the
+cause in three terms. gm R_B of M1 falls about 4% from R high to R low,
+because in moderate inversion it depends on the inversion level, which R sets
+through the current. The ratio of the LVT pair's gm to the regular M1's moves
+about 2% from ss cold to ff hot, and about 2% more with the supply through the
+pair's body bias at vocm = 0.6 vdda. Matching the inversion levels removed none
+of these. An M1 denser than the pair, LVT M1 and M2 under a cascode bias of
+their own, or a pair whose sources sit at a fixed level would each address one
+term. None was tried, so the aim of 0.5 dB of span stays open in
+signoff/pending.
 
 2 Bench failures met
 ====================

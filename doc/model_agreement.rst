@@ -1,7 +1,7 @@
 .. Written by python/lomar/datasheet.py from the sign-off runs; do not edit.
 
 The figures come from the sign-off runs of the configurations lomar_vga, made
-on 38a586b of 2026-12-25 15:13.
+on 7ad6517 of 2026-12-25 19:24.
 
 The model's figures at each corner come from the parameter records of the model
 bench in the same sign-off runs. The transistors' gains are those of the frame
@@ -27,105 +27,105 @@ figure that only the model gives.
      - fast_hot, transistors
    * - gain at 6 dB
      - dB
-     - 6.132
-     - 6.057
-     - 6.082
-     - 5.965
-     - 6.127
-     - 6.082
+     - 6.156
+     - 6.065
+     - 6.191
+     - 6.058
+     - 6.084
+     - 6.025
    * - gain at 12 dB
      - dB
-     - 12.041
-     - 11.971
-     - 12.001
-     - 11.893
-     - 12.018
+     - 12.054
+     - 11.970
+     - 12.098
      - 11.976
+     - 11.965
+     - 11.910
    * - gain at 18 dB
      - dB
-     - 17.968
-     - 17.940
-     - 17.942
-     - 17.898
-     - 17.921
-     - 17.904
+     - 17.966
+     - 17.932
+     - 18.024
+     - 17.974
+     - 17.852
+     - 17.831
    * - gain at 24 dB
      - dB
-     - 23.994
-     - 23.980
-     - 23.987
-     - 23.965
-     - 23.911
-     - 23.902
+     - 23.969
+     - 23.955
+     - 24.046
+     - 24.024
+     - 23.821
+     - 23.812
    * - gain at 24 dB, AC
      - dB
-     - 23.994
-     - 23.992
-     - 23.987
-     - 23.984
-     - 23.911
-     - 23.911
+     - 23.969
+     - 23.970
+     - 24.046
+     - 24.044
+     - 23.821
+     - 23.823
    * - residual offset
      - mV
-     - 0.258
-     - 0.293
-     - 0.243
-     - 0.286
-     - 0.278
-     - 0.304
+     - 0.246
+     - 0.222
+     - 0.235
+     - 0.215
+     - 0.264
+     - 0.232
    * - input noise at 100 kHz
      - nV/rtHz
-     - 21.1
-     - 20.9
-     - 20.0
-     - 19.8
-     - 22.3
-     - 22.1
+     - 20.5
+     - 20.3
+     - 19.5
+     - 19.3
+     - 21.7
+     - 21.5
    * - nonlinearity at 24 dB
      - \%
-     - 0.137
-     - 0.155
-     - 0.199
-     - 0.219
-     - 0.0911
-     - 0.123
+     - 0.160
+     - 0.174
+     - 0.220
+     - 0.235
+     - 0.112
+     - 0.139
    * - sampled noise, input-referred
      - uV
-     - 50.7
+     - 48.3
      - \-
-     - 44.4
+     - 42.2
      - \-
-     - 59.1
+     - 56.6
      - \-
    * - stage two's kT/C in it
      - uV
-     - 16.9
+     - 15.6
      - \-
-     - 14.6
+     - 13.3
      - \-
-     - 19.9
+     - 18.6
      - \-
    * - stage one's noise on C2 in it
      - uV
-     - 47.7
+     - 45.7
      - \-
-     - 41.9
+     - 40.0
      - \-
-     - 55.7
+     - 53.4
      - \-
    * - noise with the sampled part, rms
      - uV
-     - 67.6
+     - 65.1
      - \-
-     - 59.1
+     - 56.7
      - \-
-     - 78.6
+     - 75.9
      - \-
    * - gate droop in 1 ms
      - mV
-     - 0.143
-     - \-
      - 0.120
      - \-
-     - 0.279
+     - 0.0994
+     - \-
+     - 0.237
      - \-
