@@ -1,6 +1,6 @@
 .. Written by python/lomar/droop.py (make droop). Do not edit.
 
-The droop runs were made on 384c963 of 2026-12-25 13:06 at fast_hot, schematic
+The droop runs were made on 0987d7b of 2026-12-25 19:55 at fast_hot, schematic
 for the bias and divider and extracted for the slice's leaves. The transistor
 figures come from the droop bench, the model's from the model bench at the same
 corner.
@@ -17,12 +17,12 @@ input-referred offset and gain against the auto-zero frame.
      - offset change (mV)
      - gain change (dB)
    * - 1 ms
-     - 0.305
-     - 0.287
-     - -0.0032
-     - +0.0039
+     - 0.259
+     - 0.237
+     - +0.0004
+     - -0.0009
    * - 10 ms
-     - 3.039
-     - 2.871
-     - +0.0027
-     - +0.0022
+     - 2.581
+     - 2.367
+     - +0.0021
+     - -0.0025
