@@ -33,8 +33,9 @@ Every row of the specification and of the project's own configurations is
 given below at the three sign-off corners: typical (tt, 1.8 V, 27 C),
 slow_cold (ss, 1.62 V, -20 C, R and C high) and fast_hot (ff, 1.98 V, 85 C, R
 and C low). The table is written by `make datasheet` (python/lomar/datasheet.py)
-from the spec/values.csv files of the sign-off runs it names, and the
-datasheet's characteristics table is written from the same runs. The slice's
+from the spec/values.csv files of the sign-off runs it names, and from the
+bench logs of those runs at corners where a row is not judged. The datasheet's
+characteristics table is written from the same runs. The slice's
 three leaves (vga_stage, cmfb_ota and az_switch) are simulated from their drawn
 layouts with extracted capacitance, while bias_cgm and step_div are not drawn
 and stay schematic. The sign-off command labels such a mixed run "schematic",
