@@ -17,6 +17,7 @@ SOURCE_UNITS = 8                   # R_S
 TAPS = [(13, "00"), (18.5, "01"), (26.5, "10"), (38.5, "11")]   # units from the output to each tap
 SWITCH_W_AT_FIRST_TAP = 100.0      # um, LVT PMOS, L = 0.35
 FINEST = 8                         # finest fraction of a unit a stop may take
+PARTS = tuple(2 ** k for k in range(1, FINEST.bit_length()))   # 1/2 down to 1/FINEST
 
 PAIR_FINGERS = 8                   # W=7 L=1 each, 5 uA, the density of the bias M1
 TAIL_UNITS = 16                    # UN, W=4 L=2 at 5 uA
@@ -60,7 +61,7 @@ def chain(prefix, start, stops, reason):
         if stop.denominator > FINEST or stop <= done:
             raise ValueError(f"stop {units} at {name} is not a rising multiple of 1/{FINEST}")
         whole = int(stop - done)
-        parts = [n for n in (2, 4, 8) if int((stop - done - whole) * n) % 2]
+        parts = [n for n in PARTS if int((stop - done - whole) * n) % 2]
         for step in range(whole):
             count += 1
             nxt = name if step == whole - 1 and not parts else f"{prefix}{count}"
